@@ -1,0 +1,47 @@
+# hawburstclock: build and sign-off.
+#   make netlists   xschem leaf schematics -> build/xschem/*.spice
+#   make burst      the main job: a burst at the typical corner, with its plot
+#   make test       the project's own tests (measurement code, planted faults)
+#   make signoff    signoff run on every configuration in signoff/
+SHELL := /bin/bash
+PYTHON ?= python3
+SCH := $(wildcard xschem/*.sch)
+NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup netlists burst test signoff clean
+
+all: netlists
+
+netlists: $(NET)
+
+# xschem exits 1 with no netlist where HOME has no .xschem; undo_type memory keeps
+# parallel runs apart. The netlist must open with the cell's own .subckt line.
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Python packages that the tests and plots import (requirements.txt).
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# The main job: a burst at the typical corner (trimmed in tester mode, three strobes 1 us apart),
+# its figures, and a plot of strobe, ph1 and ph2 in build/burst_typical.png.
+burst: setup netlists
+	@mkdir -p build
+	signoff sim signoff/hawburstclock.toml burst --corner typical --out build/burst; status=$$?; \
+	$(PYTHON) benches/plot_burst.py build/burst/spec/burst/typical/burst.dat build/burst_typical.png \
+	  --title "hawburstclock: burst at typical (tt, 1.2 V, 27 C), schematic, make burst" && \
+	echo "plot: build/burst_typical.png"; exit $$status
+
+# The project's own tests: measurement code on signals with known answers.
+test: setup netlists
+	$(PYTHON) -m pytest -q tests
+
+# signoff run on every configuration in signoff/ (the limits files are included by them).
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

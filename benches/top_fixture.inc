@@ -1,0 +1,56 @@
+* hawburstclock: the whole circuit in its bench surroundings, shared by the whole-circuit benches
+* (burst, burst_close, test_exit). Included by their decks; it holds no analysis.
+.include spice/hawburstclock.spice
+
+* The whole circuit is about 800 transistors and idles most of a strobe period, so its
+* transients let the step grow to 1 ns where nothing moves (tran ... 0 1n) and hold it small on
+* the edges by the truncation error: reltol 1e-3 with trtol 1 (7 times stricter than SPICE's
+* default) put the ring's period within 0.3% of a gear run and ran through every case that
+* stopped with 'timestep too small' at looser settings (doc/failures.md).
+.options reltol=1e-3 method=trap trtol=1
+
+* ---- Supply: the corner's {vdd} through 1.4 ohm of kit rsil (the chip's supply grid). The
+* bench's input buffers have a supply of their own, so that i(vsup) is the IP's current alone.
+vsup  vsrc 0 dc {vdd}
+xrsup vsrc vdd 0 rsil w=20u l=4u
+vio   vddio 0 dc {vdd}
+
+* ---- Logic sources, each through a kit buffer (real edges, real source impedance). Times are
+* parameters, so that a control block can move them between the parts of a run; a time of
+* seconds puts an event past the end of the run.
+.param ttest_on=1 ttest_off=2 tlow=100n ts1=10 ts2=11 ts3=12 ts4=13
+vinit init_s 0 pwl(0 1.2 5n 1.2 5.1n 0)
+xbinit init init_s vddio 0 sg13g2_buf_1
+vtest test_s 0 pwl(0 0 {ttest_on} 0 {ttest_on+100p} 1.2 {ttest_off} 1.2 {ttest_off+100p} 0)
+xbtest test test_s vddio 0 sg13g2_buf_1
+* The strobe: high at rest, falling at ts1 to ts4, low for tlow each time. The kit buffer drives
+* it through 2 kohm of rppd into 200 fF of MIM (the row line's wiring), which slows its edges
+* to about 1 ns: the slow-edge case of the latency budget.
+vstrobe strobe_s 0 pwl(0 1.2
++ {ts1} 1.2 {ts1+100p} 0 {ts1+tlow} 0 {ts1+tlow+100p} 1.2
++ {ts2} 1.2 {ts2+100p} 0 {ts2+tlow} 0 {ts2+tlow+100p} 1.2
++ {ts3} 1.2 {ts3+100p} 0 {ts3+tlow} 0 {ts3+tlow+100p} 1.2
++ {ts4} 1.2 {ts4+100p} 0 {ts4+tlow} 0 {ts4+tlow+100p} 1.2)
+xbstrobe strobe_b strobe_s vddio 0 sg13g2_buf_1
+xrstrobe strobe_b strobe 0 rppd w=0.5u l=4u
+xcstrobe strobe 0 cap_cmim w=11.5u l=11.5u
+* Trim code: static levels through kit buffers; benches/trim_search.inc sets the sources' dc.
+vcode4 c4_s 0 dc 0
+vcode3 c3_s 0 dc 0
+vcode2 c2_s 0 dc 0
+vcode1 c1_s 0 dc 0
+vcode0 c0_s 0 dc 0
+xbc4 code4 c4_s vddio 0 sg13g2_buf_1
+xbc3 code3 c3_s vddio 0 sg13g2_buf_1
+xbc2 code2 c2_s vddio 0 sg13g2_buf_1
+xbc1 code1 c1_s vddio 0 sg13g2_buf_1
+xbc0 code0 c0_s vddio 0 sg13g2_buf_1
+
+* ---- The IP: each phase on 250 fF of MIM (12.9 um square, 1.5 fF/um2), rclk into the tester
+* logic's input (a kit buffer).
+xdut strobe init test code4 code3 code2 code1 code0 ph1 ph2 rclk vdd 0 hawburstclock
+xcph1 ph1 0 cap_cmim w=12.9u l=12.9u
+xcph2 ph2 0 cap_cmim w=12.9u l=12.9u
+xrload rclk_b rclk vddio 0 sg13g2_buf_1
+
+.save v(strobe) v(ph1) v(ph2) v(vsrc) v(test) i(vsup)

@@ -1,0 +1,89 @@
+# hawburstclock: design failures met, with cause and fix
+
+Short notes, one a failure, in the order they were met. "Schematic" runs are xschem netlists with
+estimated wire loads; no layout exists yet.
+
+## hbc_phase (phase driver)
+
+- **First driver too slow at slow_cold.** Cause: a 5-stage taper at fanout 3 with unskewed
+  stages gave a(fall) to ph1(rise) of 431 ps (driver 292 ps against its 200 ps budget); the
+  output stage ran at fanout 7. Fix: retapered to a 54 um output stage, each stage skewed toward
+  the latency edge: 330 ps (decode 134 + driver 196), schematic, slow_cold.
+- **Over-skewed NAND stretched the duty.** Cause: a 0.8 um NAND pull-up on the b input made
+  b(fall) to ph1(fall) 195 ps slower than the rise: ph1 duty 31.7% at slow_cold. Fix: 1.2 um
+  pull-up; the difference is about 100 ps and the duty 30.2%.
+- **A shrunk "idle" device slowed the other phase.** Cause: the NAND pull-up on the inverted a
+  input was cut to 0.3 um as it only holds a node in the ph1 path; its twin ends ph2, and
+  b(rise) to ph2(fall) went from 560 to 867 ps at slow_cold. Fix: both 1.0 um; all four edges of
+  both paths are checked, with a and b swapped, after any resize.
+- **Bench slip (rclk).** Cause: test rose while q0 was high, so the q0-to-rclk measure took the
+  wrong edge (-90 ns). Fix: test switches only in q0's low half; the measure counts from q0's
+  fifth edge.
+
+## hbc_bias, hbc_dac, hbc_ring (the core)
+
+- **Weak-inversion copy in the DAC drifted.** Cause: a weak-inversion copy of the bias in the DAC
+  drifted about 25% over temperature and supply, from DIBL between the diode (Vds = Vgs, about
+  0.2 V) and the copy (0.6 V). Fix: nbias is a strong-inversion diode in hbc_bias, and the DAC
+  units mirror it directly (the reference diode moved from hbc_dac to hbc_bias).
+- **Wide starve device made f sublinear in current.** Cause: a 4 um starve PMOS stored charge on
+  its drain node and dumped it into the output. Fix: narrow starve devices, 1.55u/0.5u (PMOS)
+  and 0.77u/0.5u (NMOS).
+- **Code steps kicked nbias.** Cause: drain switches alone injected unit channel charge into
+  about 9 pF on nbias at every code step (tau about 1 us): step ratios from -8 to +12 at the
+  carries. Fix: each unit is steered to vbp or to a dump diode, and the bias output is 4x
+  stronger.
+- **Too short a settle after a code step.** Cause: 10 ns left the 15-to-16 step at 0.72 and the
+  next at 1.27. Fix: 16 ns settle in trim_steps.
+- **The planned 30% supply share overshot.** Cause: at fixed current the ring is nearly flat with
+  VDD at ss but slows with VDD at ff, so a 30% VDD-proportional share pushed the ss drift to
+  -27%. Fix: about 15% share (Ivdd = vbp / 1 Mohm of rppd), balancing the two corners.
+- **Start-up too slow.** Cause: at 0.55 uA the bias output could not charge the unit gates
+  within the 5 us start-up budget. Fix: M5 copies M4 (2.2 uA); settling takes 1.0 us.
+- **Pre-run too short at slow_cold.** Cause: trim_steps' code-0 pre-run found no 4 periods at
+  1.08 V, -40 C. Fix: 80 ns.
+- **ngspice control language.** A vector made with `let` after an analysis is not found once the
+  next analysis makes a new plot: the search state lives in the const plot. `$&vec[i]` does not
+  expand: copy the element to a scalar first. After `noise` the current plot is the integral:
+  `setplot previous` reaches the spectrum.
+
+## hbc_trigger, hbc_ctrl, hbc_dff, hbc_counter
+
+- **Flop too slow.** Cause: every transmission gate was gated by the buffered clock pair, so the
+  slave opened two inverters after clk: 195 ps clk-to-q at typical. Fix: the slave gate and
+  keepers take clk and its first inverse directly; only the master input uses the second pair.
+- **The stop edge (q falling) slow.** Cause: the slave node rose through the n pass gate alone
+  until the inverse clock fell, and a 94 ps clock edge stretched that wait (256 ps at
+  slow_cold). Fix: a strong-n clock inverter and output inverter, wider master and slave paths:
+  215 ps (183 ps with a 52 ps clock edge).
+- **Trigger too slow on a 1 ns strobe edge.** Cause: at ss, 1.08 V, -40 C both input devices have
+  about 50 mV of overdrive near VDD/2, so the input stage lagged about 170 ps whatever its load
+  (290 ps in all). Fix: a 5.2/1.6 um input inverter tripping at 0.51 to 0.545 of VDD and a 1.6 um
+  AOI pull-down: 248 ps.
+- **Coupling onto the held start_n.** Cause: a bouncing strobe coupled through the wide AOI input
+  onto start_n, 0.156 V at fast_hot. Fix: the hold branch widened from 0.3 to 0.6 um: 0.137 V,
+  under a threshold.
+- **Test latch with a second stable state.** Cause: with en in the latch's gate (the plan's
+  "open at rest, en = 0"), test_n = 0 held with en = 1 and a = b = 1 is stable, init cannot
+  clear it (hbc_ctrl has no init pin), and the operating point found it at slow_cold and
+  fast_hot. Fix: the rest term is a timer on a and b both high for 4.0 to 4.6 ns (they are both
+  high for at most 3 stage delays, about 1.9 ns, while the ring runs); the ph2-window term is
+  unchanged.
+- **Operating point of a closed loop.** Cause: trigger, control and counter around a ring made
+  ngspice's operating-point search fail (gmin and source stepping, NaN on every node) in the
+  block benches. Fix there: a 5 ns supply ramp with init high. The whole-circuit benches reach
+  their operating point by source stepping (checked in each log: no transient fallback).
+
+## Whole-circuit benches
+
+- **`reset` undid the supply and the held code.** Cause: the burst bench altered the supply
+  before `reset` (needed by `alterparam`), and `reset` put every source back to its deck value:
+  the trim ran at the corner's supply, and the bursts at code 0. Fix: every `alter` after the
+  `reset`; benches/hold_code.inc sets the found code again after each reset.
+- **Runs far too slow.** Cause: `tran 10p` caps ngspice's step at 10 ps for the whole run, and
+  reltol 1e-4 doubled the steps: 3 minutes for 110 ns of the whole circuit. Fix: `tran 100p
+  ... 0 1n` and reltol 1e-3 in the whole-circuit benches (benches/top_fixture.inc).
+- **Gear stopped at the second strobe.** Cause: with gear integration the burst transient
+  stopped with "timestep too small" on vdd at the second strobe, at reltol 1e-3 and 2e-4 alike,
+  with or without the MIM decoupling. Fix: the trapezoidal rule in the whole-circuit benches,
+  which ran the same case through.
