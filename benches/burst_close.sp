@@ -2,7 +2,7 @@ hawburstclock burst_close: strobes 260 ns apart, one inside a burst, one in the 
 * The whole circuit on transistors (benches/top_fixture.inc), trimmed in tester mode at 1.2 V
 * and 27 C as in the burst bench, then at the corner:
 *   1. one strobe, to measure when the burst's last ph2 pulse rises (d after its strobe);
-*   2. strobes at 50 ns (burst A), 150 ns (inside A: ignored), 310 ns (260 ns after the first:
+*   2. strobes (each low for 40 ns) at 50 ns (burst A), 150 ns (inside A: ignored), 310 ns (260 ns after the first:
 *      burst B at full latency) and 310 ns + d + 1 ns (in B's drain: burst C, which may start up
 *      to seven stage delays late).
 * benches/burst_measure.py judges bursts A, B and C; C's latency is printed as latency_late_ns.
@@ -27,6 +27,7 @@ echo trim code $&trim_code at $&trim_fmhz MHz
 * ---- 1. One strobe at the corner: when does the last ph2 pulse rise?
 alterparam ttest_on = 1
 alterparam ts1 = 50n
+alterparam tlow = 40n
 reset
 alter vsup dc = $&vcorner
 alter vio dc = $&vcorner

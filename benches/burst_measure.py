@@ -7,8 +7,9 @@ vector names: set wr_singlescale, set wr_vecnames) and prints the figures of eac
 
   edges           rising half-supply crossings of ph1, then of ph2, in the burst
   width_ratio     first and last pulse of each phase over that burst's median pulse width
-  after_stop_frac highest excursion of either phase after the burst until the next burst's
-                  strobe (or the end of the record), over the supply
+  after_stop_frac highest excursion of either phase after the burst (once the last falling
+                  edge has ended) until the next burst's strobe or the end of the record,
+                  over the supply
   latency_ns      strobe fall to the first ph1 rise, half-supply crossings
   duty_pct        least and greatest ph1 duty (high time over rise-to-rise period)
   gap_ps          least time between one phase's fall and the other's next rise
@@ -105,6 +106,18 @@ def highest(time, values, start, stop):
     return max(inside)
 
 
+def settled(time, values, fall, low):
+    """Where the last pulse's falling edge has ended: past its crossing of low, the first sample
+    after which the signal no longer falls. The tail of the edge is no excursion after the stop."""
+    after = [moment for moment in crossings(time, values, low, False) if moment >= fall]
+    if not after:
+        return math.inf
+    index = next((i for i, moment in enumerate(time) if moment >= after[0]), len(time) - 1)
+    while index + 1 < len(time) and values[index + 1] < values[index]:
+        index += 1
+    return time[index]
+
+
 def burst_figures(time, ph1, ph2, supply, start, stop):
     """Figures of one burst in [start, stop): {name: [values]}; nan where the burst can't give one."""
     half, low = supply / 2, supply / 10
@@ -129,11 +142,7 @@ def burst_figures(time, ph1, ph2, supply, start, stop):
             later = [other_rise for other_rise, _ in other if other_rise > rise]
             if later:
                 gaps.append(1e12 * (later[0] - fall))
-    ends = []
-    for values, train in ((ph1, one), (ph2, two)):
-        settled = [moment for moment in crossings(time, values, low, False) if moment >= train[-1][1]]
-        ends.append(settled[0] if settled else math.inf)
-    end = max(ends)
+    end = max(settled(time, ph1, one[-1][1], low), settled(time, ph2, two[-1][1], low))
     after = math.nan if end >= stop else max(highest(time, ph1, end, stop), highest(time, ph2, end, stop)) / supply
     return figures | {"width_ratio": ratios, "after_stop_frac": [after], "latency_ns": [1e9 * (one[0][0] - start)],
                       "duty_pct": [min(duties), max(duties)], "gap_ps": [min(gaps)]}

@@ -34,7 +34,7 @@ foreach share 0 0.1667 0.3333 0.5 0.6667 0.8333
   reset
   alter vcode4 dc = 1.2
   tran 100p $&tstop 0 1n
-  wrdata test_exit_$share.dat v(ph1) v(ph2) v(vsrc)
+  wrdata test_exit_$share v(ph1) v(ph2) v(vsrc)
 end
 .endc
 .end

@@ -9,10 +9,13 @@
 * stopped with 'timestep too small' at looser settings (doc/failures.md).
 .options reltol=1e-3 method=trap trtol=1
 
-* ---- Supply: the corner's {vdd} through 1.4 ohm of kit rsil (the chip's supply grid). The
-* bench's input buffers have a supply of their own, so that i(vsup) is the IP's current alone.
+* ---- Supply: the corner's {vdd} through 1.4 ohm of kit rsil (the chip's supply grid), with
+* 600 fF of kit MIM at the IP's supply pin (the grid's local decoupling; without it the kit's
+* resistor model alone on the node stopped ngspice with 'timestep too small'). The bench's
+* input buffers have a supply of their own, so that i(vsup) is the IP's current alone.
 vsup  vsrc 0 dc {vdd}
 xrsup vsrc vdd 0 rsil w=20u l=4u
+xcdec vdd 0 cap_cmim w=20u l=20u
 vio   vddio 0 dc {vdd}
 
 * ---- Logic sources, each through a kit buffer (real edges, real source impedance). Times are

@@ -121,6 +121,17 @@ def test_excursion_after_stop(tmp_path, capsys):
     assert found["edges"] == [32, 32]
 
 
+def test_tail_of_the_last_edge_is_no_excursion(tmp_path, capsys):
+    """The last pulse falls fast to 0.15 V, then slowly to 0 over 2 ns: no excursion."""
+    signals = one_burst_signals()
+    last_start = signals["ph2"][-4][0]
+    fall = last_start + WIDTH + EDGE
+    signals["ph2"] = signals["ph2"][:-1] + [(fall, 0.15), (fall + 0.5e-9, 0.11), (fall + 1e-9, 0.07), (fall + 2e-9, 0.0)]
+    _, found = run_main(tmp_path, capsys, signals, 400e-9)
+    assert found["after_stop_frac"][0] == pytest.approx(0.0, abs=0.01)
+    assert found["edges"] == [32, 32]
+
+
 @pytest.mark.parametrize("shift", [PERIOD / 2 - 0.4e-9, PERIOD / 2 + 0.4e-9])
 def test_least_gap_in_either_order(tmp_path, capsys, shift):
     """ph2 placed early or late: the least gap is on one side or the other, and both are seen."""
