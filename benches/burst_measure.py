@@ -16,7 +16,7 @@ vector names: set wr_singlescale, set wr_vecnames) and prints the figures of eac
   edges_mod32     (free mode) edges of each phase modulo 32
 
 A burst starts at a strobe fall (half-supply crossing) named in --starts (default: every
-strobe fall) and runs to the next such strobe fall or to the end of the record. A strobe
+strobe fall after --after, which leaves out the power-up) and runs to the next such strobe fall or to the end of the record. A strobe
 listed in --late starts a burst whose latency is printed as latency_late_ns (it may start
 up to seven stage delays late, by the limits of use), not latency_ns. In free mode there is
 no strobe: the whole record from --from on is one run of the ring in tester mode.
@@ -148,15 +148,16 @@ def burst_figures(time, ph1, ph2, supply, start, stop):
                       "duty_pct": [min(duties), max(duties)], "gap_ps": [min(gaps)]}
 
 
-def bursts(columns, supply_name, starts=None, late=()):
-    """[(strobe index, figures)] of every burst, from the strobe falls named in starts."""
+def bursts(columns, supply_name, starts=None, late=(), after=0.0):
+    """[(strobe index, figures)] of every burst, from the strobe falls named in starts.
+    Strobe falls before the time after (the power-up) are not counted."""
     for name in ("strobe", "ph1", "ph2", supply_name):
         if name not in columns:
             raise MeasureError(f"the table has no column {name}")
     time, supply = columns["time"], columns[supply_name][-1]
     if not 0.5 < supply < 2:
         raise MeasureError(f"the supply reads {supply:g} V")
-    falls = crossings(time, columns["strobe"], supply / 2, False)
+    falls = [fall for fall in crossings(time, columns["strobe"], supply / 2, False) if fall >= after]
     if not falls:
         raise MeasureError("the strobe never falls")
     chosen = list(range(len(falls))) if starts is None else list(starts)
@@ -203,6 +204,7 @@ def main(argv=None):
     parser.add_argument("--supply", default="vsrc", help="column of the supply voltage")
     parser.add_argument("--starts", help="strobe falls (0, 1, ...) that start a burst; default every one")
     parser.add_argument("--late", help="strobe falls whose burst may start late (latency_late_ns)")
+    parser.add_argument("--after", type=float, default=0.0, metavar="SECONDS", help="count strobe falls from this time on")
     parser.add_argument("--free", type=float, metavar="SECONDS", help="tester mode: one free run from this time on")
     args = parser.parse_args(argv)
     try:
@@ -211,7 +213,7 @@ def main(argv=None):
             found = [("free", free_run(columns, _plain(args.supply), args.free))]
         else:
             starts = _indices(args.starts) if args.starts else None
-            found = bursts(columns, _plain(args.supply), starts, set(_indices(args.late)))
+            found = bursts(columns, _plain(args.supply), starts, set(_indices(args.late)), args.after)
     except MeasureError as error:
         print(f"burst_measure: {error}", file=sys.stderr)
         return 1

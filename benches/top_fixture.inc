@@ -9,20 +9,27 @@
 * stopped with 'timestep too small' at looser settings (doc/failures.md).
 .options reltol=1e-3 method=trap trtol=1
 
-* ---- Supply: the corner's {vdd} through 1.4 ohm of kit rsil (the chip's supply grid), with
-* 600 fF of kit MIM at the IP's supply pin (the grid's local decoupling; without it the kit's
-* resistor model alone on the node stopped ngspice with 'timestep too small'). The bench's
-* input buffers have a supply of their own, so that i(vsup) is the IP's current alone.
-vsup  vsrc 0 dc {vdd}
-xrsup vsrc vdd 0 rsil w=20u l=4u
+* ---- Supply: the corner's {vdd} through 1.4 ohm of the kit's metal wiring resistance
+* (Rparasitic, which follows the corner), standing for the chip's supply grid, with 600 fF of kit
+* MIM at the IP's supply pin (the grid's local decoupling). A 1.4 ohm rsil there stopped ngspice
+* with 'timestep too small' on vdd in several runs (doc/failures.md). The bench's input buffers
+* have a supply of their own, so that i(vsup) is the IP's current alone.
+* Both supplies start at vstart and reach vlevel at tramp: a control block sets them to 1.2 V
+* for the trim (from the operating point), or to a ramp from 0 V for a power-up start (uic).
+.param vstart={vdd} vlevel={vdd} tramp=1n
+vsup  vsrc 0 pwl(0 {vstart} {tramp} {vlevel})
+xrsup vsrc vdd Rparasitic R=1.4
 xcdec vdd 0 cap_cmim w=20u l=20u
-vio   vddio 0 dc {vdd}
+vio   vddio 0 pwl(0 {vstart} {tramp} {vlevel})
+* The corner's supply, for the control blocks to read (@vcorner[dc]); it feeds nothing else.
+vcorner vcorner_n 0 dc {vdd}
+rcorner vcorner_n 0 1meg
 
 * ---- Logic sources, each through a kit buffer (real edges, real source impedance). Times are
 * parameters, so that a control block can move them between the parts of a run; a time of
 * seconds puts an event past the end of the run.
-.param ttest_on=1 ttest_off=2 tlow=100n ts1=10 ts2=11 ts3=12 ts4=13
-vinit init_s 0 pwl(0 1.2 5n 1.2 5.1n 0)
+.param ttest_on=1 ttest_off=2 tlow=100n ts1=10 ts2=11 ts3=12 ts4=13 tinit=5n
+vinit init_s 0 pwl(0 1.2 {tinit} 1.2 {tinit+100p} 0)
 xbinit init init_s vddio 0 sg13g2_buf_1
 vtest test_s 0 pwl(0 0 {ttest_on} 0 {ttest_on+100p} 1.2 {ttest_off} 1.2 {ttest_off+100p} 0)
 xbtest test test_s vddio 0 sg13g2_buf_1

@@ -167,6 +167,18 @@ def test_two_bursts_and_a_late_start(tmp_path, capsys):
     assert found["latency_late_ns"] == pytest.approx([2.0], abs=0.03)
 
 
+def test_strobe_falls_before_after_are_not_counted(tmp_path, capsys):
+    one, two = burst(first_rise=211e-9 - EDGE / 2)
+    signals = {"strobe": strobe([50e-9 - EDGE / 2, 210e-9 - EDGE / 2], low_for=50e-9), "ph1": pulse_corners(one),
+               "ph2": pulse_corners(two), "vsrc": [(0.0, VDD), (1.0, VDD)]}
+    code, found = run_main(tmp_path, capsys, signals, 600e-9, "--after", "100e-9")
+    assert code == 0
+    assert found["edges"] == [32, 32]
+    assert found["latency_ns"] == pytest.approx([1.0], abs=0.005)
+    code, found = run_main(tmp_path, capsys, signals, 600e-9)
+    assert found["edges"] == [0, 0, 32, 32]
+
+
 def test_free_run_counts_modulo_32(tmp_path, capsys):
     one, two = burst(first_rise=20e-9, count=40)
     signals = {"ph1": pulse_corners(one), "ph2": pulse_corners(two), "vsrc": [(0.0, VDD), (1.0, VDD)]}

@@ -87,3 +87,12 @@ estimated wire loads; no layout exists yet.
   stopped with "timestep too small" on vdd at the second strobe, at reltol 1e-3 and 2e-4 alike,
   with or without the MIM decoupling. Fix: the trapezoidal rule in the whole-circuit benches,
   which ran the same case through.
+- **No operating point at the cold corner.** Cause: at ss, 1.08 V, -40 C the operating point of
+  the whole circuit did not converge (gmin stepping, source stepping and the transient fallback
+  all failed; more steps and iterations did not help), so the burst transient had no start.
+  Fix: the corner part of every whole-circuit bench starts from power-up (benches/power_up.inc):
+  both supplies ramp from 0 V, init is held to 2 us, every node starts at zero (uic). The trim
+  part (1.2 V, 27 C) still starts from its operating point.
+- **A 100 ns power-up ramp stopped at the cold corner.** Cause: "timestep too small" on vdd at
+  81 ns of the ramp (0.87 V), with trap, gear, reltol 1e-4 or a larger gmin alike. Fix: a 1 us
+  ramp, which ran through.
