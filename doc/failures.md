@@ -96,3 +96,9 @@ estimated wire loads; no layout exists yet.
 - **A 100 ns power-up ramp stopped at the cold corner.** Cause: "timestep too small" on vdd at
   81 ns of the ramp (0.87 V), with trap, gear, reltol 1e-4 or a larger gmin alike. Fix: a 1 us
   ramp, which ran through.
+- **The strobe stops ngspice at slow_cold (open).** Cause not found yet: every whole-circuit run
+  with a strobe stops with 'timestep too small' on vdd at the strobe's fall (2.50089 us) at ss,
+  1.08 V, -40 C, while test_exit (no strobe) runs through at that corner; a 1.4 ohm rsil as the
+  supply resistance, gear integration and a missing decoupling capacitor gave the same kind of
+  stop at other times and corners. Kept as pending rows; the trigger's input stage (a wide
+  inverter on a slow edge) and the integration settings are the next places to look.
