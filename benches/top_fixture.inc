@@ -10,16 +10,15 @@
 .options reltol=1e-3 method=trap trtol=1
 
 * ---- Supply: the corner's {vdd} through 1.4 ohm of the kit's metal wiring resistance
-* (Rparasitic, which follows the corner), standing for the chip's supply grid, with 600 fF of kit
-* MIM at the IP's supply pin (the grid's local decoupling). A 1.4 ohm rsil there stopped ngspice
-* with 'timestep too small' on vdd in several runs (doc/failures.md). The bench's input buffers
-* have a supply of their own, so that i(vsup) is the IP's current alone.
+* (Rparasitic, which follows the corner), standing for the chip's supply grid. A 1.4 ohm rsil
+* there, or a MIM decoupling capacitor at the IP's supply pin, stopped ngspice with 'timestep
+* too small' on vdd (doc/failures.md). The bench's input buffers have a supply of their own, so
+* that i(vsup) is the IP's current alone.
 * Both supplies start at vstart and reach vlevel at tramp: a control block sets them to 1.2 V
 * for the trim (from the operating point), or to a ramp from 0 V for a power-up start (uic).
 .param vstart={vdd} vlevel={vdd} tramp=1n
 vsup  vsrc 0 pwl(0 {vstart} {tramp} {vlevel})
 xrsup vsrc vdd Rparasitic R=1.4
-xcdec vdd 0 cap_cmim w=20u l=20u
 vio   vddio 0 pwl(0 {vstart} {tramp} {vlevel})
 * The corner's supply, for the control blocks to read (@vcorner[dc]); it feeds nothing else.
 vcorner vcorner_n 0 dc {vdd}

@@ -41,18 +41,20 @@ failures met (`doc/failures.md`) and the second review's cases (`doc/design_revi
 Figures from the schematic (xschem netlists with estimated wire loads; no layout yet). Core rows:
 `signoff run signoff/hawburstclock.toml` of commit 53a6c90, stopped after its core benches had run
 (figures read from each run's log); whole-circuit rows: `signoff sim signoff/hawburstclock.toml
-burst|burst_close|test_exit` of commit ca45a52 (the committed benches); crossings: `signoff run
+burst|burst_close|test_exit` of commit ca45a52 at typical and fast_hot, and at slow_cold with the
+supply decoupling capacitor taken out as now committed (burst; burst_close at slow_cold had not
+finished when this table was written: "see note"); crossings: `signoff run
 signoff/crossings.toml` (SIGNOFF PASS). CI's `signoff run` rewrites the full table in
 `build/signoff/hawburstclock/spec/table.md`.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| burst_typical, burst_edges: rising edges a phase a strobe | 32 | 32 | no value (ngspice stops at the strobe) | 32 | typical met; slow_cold pending |
-| burst_full_width | 0.9 to 1.1 | 0.964 to 1.001 | no value | 0.955 to 1.019 | pending (slow_cold) |
-| burst_after_stop | at most 0.1 | 4.8e-6 | no value | 8.7e-6 | pending (slow_cold) |
-| burst_latency (ns) | at most 1.5 | 1.33 | no value | 1.02 | pending (slow_cold) |
-| phase1_duty (%) | 20 to 34 | 29.2 to 29.6 | no value | 29.1 to 29.4 | pending (slow_cold) |
-| phase_gap (ps) | at least 50 | 1109 | no value | 1163 | pending (slow_cold) |
+| burst_typical, burst_edges: rising edges a phase a strobe | 32 | 32 | 32 | 32 | met |
+| burst_full_width | 0.9 to 1.1 | 0.964 to 1.001 | 0.981 to 1.005 | 0.955 to 1.019 | met |
+| burst_after_stop | at most 0.1 | 4.8e-6 | 2.4e-6 | 8.7e-6 | met |
+| burst_latency (ns) | at most 1.5 | 1.33 | **1.92** | 1.02 | missed at slow_cold, pending |
+| phase1_duty (%) | 20 to 34 | 29.2 to 29.6 | 29.3 to 29.6 | 29.1 to 29.4 | met |
+| phase_gap (ps) | at least 50 | 1109 | 1337 | 1163 | met |
 | supply_current (uA, typical only) | at most 150 | 65.1 | | | met |
 | trim_window (%) | at most 2 | 0.10 | 0.27 | 0.95 | met |
 | trim_margin_low (%) | at least 5 | 23.4 | 32.0 | 17.5 | met |
@@ -63,9 +65,9 @@ signoff/crossings.toml` (SIGNOFF PASS). CI's `signoff run` rewrites the full tab
 | bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.01 / 0 | 0.94 / 0 | 0.94 / 0 | met |
 | bias_started (uA) | at least 1 | 3.48 | 2.78 | 4.36 | met |
 | bias_final_match (%) (project row) | at most 2 | 2e-7 | 2e-7 | 7e-7 | met |
-| burst_close_edges (project row) | 32 | 32 | no value | 32 | pending (slow_cold) |
-| burst_close_latency (ns) (project row) | at most 1.5 | 1.33 | no value | 1.02 | pending (slow_cold) |
-| burst_close_full_width (project row) | 0.9 to 1.1 | 0.96 to 1.00 | no value | 0.954 to 1.019 | pending (slow_cold) |
+| burst_close_edges (project row) | 32 | 32 | see note | 32 | met at typical and fast_hot |
+| burst_close_latency (ns) (project row) | at most 1.5 | 1.33 | about 1.92 (as burst) | 1.02 | missed at slow_cold, pending |
+| burst_close_full_width (project row) | 0.9 to 1.1 | 0.96 to 1.00 | see note | 0.954 to 1.019 | met at typical and fast_hot |
 | test_exit_whole_bursts (project row) | 0 | 0 | 0 | 0 | met |
 | test_exit_full_width (project row) | 0.9 to 1.1 | 0.968 to 1.003 | 0.973 to 1.006 | 0.956 to 1.005 | met |
 | test_exit_after_stop (project row) | at most 0.1 | 3.4e-6 | 3.6e-6 | 9.0e-6 | met |

@@ -96,9 +96,14 @@ estimated wire loads; no layout exists yet.
 - **A 100 ns power-up ramp stopped at the cold corner.** Cause: "timestep too small" on vdd at
   81 ns of the ramp (0.87 V), with trap, gear, reltol 1e-4 or a larger gmin alike. Fix: a 1 us
   ramp, which ran through.
-- **The strobe stops ngspice at slow_cold (open).** Cause not found yet: every whole-circuit run
-  with a strobe stops with 'timestep too small' on vdd at the strobe's fall (2.50089 us) at ss,
-  1.08 V, -40 C, while test_exit (no strobe) runs through at that corner; a 1.4 ohm rsil as the
-  supply resistance, gear integration and a missing decoupling capacitor gave the same kind of
-  stop at other times and corners. Kept as pending rows; the trigger's input stage (a wide
-  inverter on a slow edge) and the integration settings are the next places to look.
+- **The strobe stopped ngspice at slow_cold.** Cause: with trapezoidal integration, the MIM
+  decoupling capacitor at the IP's supply pin (the kit's cap_cmim has a 55 mohm series resistor,
+  an internal node with a time constant of femtoseconds) made vdd ring from step to step; every
+  whole-circuit run with a strobe stopped with 'timestep too small' on vdd at the strobe's fall
+  at ss, 1.08 V, -40 C (test_exit, with no strobe, ran through). Gear stopped at the third
+  strobe instead. Fix: no decoupling capacitor on the bench's supply, which is the kit's wiring
+  resistance (Rparasitic, 1.4 ohm): the slow_cold burst then ran through all three strobes.
+- **Latency at slow_cold over its limit (open, first attempt).** Figure: 1.92 ns against 1.5 ns
+  (schematic, burst bench, ss, 1.08 V, -40 C, strobe edges about 1.5 ns through rppd and MIM);
+  1.33 ns at typical. The plan's budget (trigger 250 ps, en 100, first stage 500, decode 150,
+  driver 200) is to be checked term by term at slow_cold in the next issue; kept as a pending row.
