@@ -42,8 +42,8 @@ Figures from the schematic (xschem netlists with estimated wire loads; no layout
 `signoff run signoff/hawburstclock.toml` of commit 53a6c90, stopped after its core benches had run
 (figures read from each run's log); whole-circuit rows: `signoff sim signoff/hawburstclock.toml
 burst|burst_close|test_exit` of commit ca45a52 at typical and fast_hot, and at slow_cold with the
-supply decoupling capacitor taken out as now committed (burst; burst_close at slow_cold had not
-finished when this table was written: "see note"); crossings: `signoff run
+supply decoupling capacitor taken out as now committed (commit 68f0b3b: burst and burst_close at
+all three corners; test_exit figures are from ca45a52); crossings: `signoff run
 signoff/crossings.toml` (SIGNOFF PASS). CI's `signoff run` rewrites the full table in
 `build/signoff/hawburstclock/spec/table.md`.
 
@@ -65,9 +65,9 @@ signoff/crossings.toml` (SIGNOFF PASS). CI's `signoff run` rewrites the full tab
 | bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.01 / 0 | 0.94 / 0 | 0.94 / 0 | met |
 | bias_started (uA) | at least 1 | 3.48 | 2.78 | 4.36 | met |
 | bias_final_match (%) (project row) | at most 2 | 2e-7 | 2e-7 | 7e-7 | met |
-| burst_close_edges (project row) | 32 | 32 | see note | 32 | met at typical and fast_hot |
-| burst_close_latency (ns) (project row) | at most 1.5 | 1.33 | about 1.92 (as burst) | 1.02 | missed at slow_cold, pending |
-| burst_close_full_width (project row) | 0.9 to 1.1 | 0.96 to 1.00 | see note | 0.954 to 1.019 | met at typical and fast_hot |
+| burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
+| burst_close_latency (ns) (project row) | at most 1.5 | 1.33 | **1.92** | 1.02 | missed at slow_cold, pending |
+| burst_close_full_width (project row) | 0.9 to 1.1 | 0.96 to 1.00 | 0.987 to 1.008 | 0.954 to 1.019 | met |
 | test_exit_whole_bursts (project row) | 0 | 0 | 0 | 0 | met |
 | test_exit_full_width (project row) | 0.9 to 1.1 | 0.968 to 1.003 | 0.973 to 1.006 | 0.956 to 1.005 | met |
 | test_exit_after_stop (project row) | at most 0.1 | 3.4e-6 | 3.6e-6 | 9.0e-6 | met |
