@@ -5,8 +5,8 @@
 * The whole circuit is about 800 transistors and idles most of a strobe period, so its
 * transients let the step grow to 1 ns where nothing moves (tran ... 0 1n) and hold it small on
 * the edges by the truncation error: reltol 1e-3 with trtol 1 (7 times stricter than SPICE's
-* default) put the ring's period within 0.3% of a gear run and ran through every case that
-* stopped with 'timestep too small' at looser settings (doc/failures.md).
+* default) put the ring's period over 20 cycles within 0.3% of a gear run; the stops with
+* 'timestep too small' that remained came from the supply's elements (below, doc/failures.md).
 .options reltol=1e-3 method=trap trtol=1
 
 * ---- Supply: the corner's {vdd} through 1.4 ohm of the kit's metal wiring resistance
