@@ -11,18 +11,8 @@ hawburstclock burst: trim in tester mode at 1.2 V and 27 C, then three strobes 1
 
 .control
 set tcorner = $temp
-* ---- Trim: tester mode at 1.2 V and 27 C, no strobe.
-alterparam vstart = 1.2
-alterparam vlevel = 1.2
-alterparam ttest_on = 10n
-reset
-option temp = 27
-set trim_node = ph1
-set trim_vhigh = 1.2
-set trim_tstep = 100p
-set trim_tstop = 56n
-set trim_from = 18n
-.include benches/trim_search.inc
+* ---- Trim: tester mode at 1.2 V and 27 C, no strobe (the code is left held).
+.include benches/trim_tester_mode.inc
 * ---- Bursts at the corner from power-up, the code held.
 .include benches/power_up.inc
 alterparam ttest_on = 1
