@@ -27,6 +27,7 @@ let iavg = 1
 meas tran iavg avg i(vsup) from=3.5u to=4.5u
 if iavg >= 0
   echo Error: the supply current was not measured
+  quit
 end
 let iavg_ua = -iavg * 1e6
 print iavg_ua

@@ -27,6 +27,7 @@ let tlast = -1
 meas tran tlast when v(ph2)=$&vhalf rise=last
 if tlast < 2.51e-6
   echo Error: no burst after a single strobe
+  quit
 end
 let ts4v = 2.76e-6 + tlast - 2.5e-6 + 1e-9
 let tend = ts4v + 300e-9

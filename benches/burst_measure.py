@@ -13,13 +13,15 @@ vector names: set wr_singlescale, set wr_vecnames) and prints the figures of eac
   latency_ns      strobe fall to the first ph1 rise, half-supply crossings
   duty_pct        least and greatest ph1 duty (high time over rise-to-rise period)
   gap_ps          least time between one phase's fall and the other's next rise
-  edges_mod32     (free mode) edges of each phase modulo 32
+  edges_mod32     (tester mode) edges of each phase modulo 32
 
 A burst starts at a strobe fall (half-supply crossing) named in --starts (default: every
 strobe fall after --after, which leaves out the power-up) and runs to the next such strobe fall or to the end of the record. A strobe
 listed in --late starts a burst whose latency is printed as latency_late_ns (it may start
-up to seven stage delays late, by the limits of use), not latency_ns. In free mode there is
-no strobe: the whole record from --from on is one run of the ring in tester mode.
+up to seven stage delays late, by the limits of use), not latency_ns. In tester mode
+(--tester) there is no strobe: a run of the ring starts at each rise of the test column after
+--after and lasts to the next rise or to the end of the record; --runs N fails the table
+unless it holds exactly N runs.
 
 The supply is the column named by --supply (its last value). Any missing or garbled input
 raises an error and the script exits non-zero, so that the bench fails.
@@ -173,25 +175,39 @@ def bursts(columns, supply_name, starts=None, late=(), after=0.0):
     return found
 
 
-def free_run(columns, supply_name, start):
-    """Tester mode: every pulse after start, edges modulo 32, widths against the median, and after-stop."""
-    for name in ("ph1", "ph2", supply_name):
+def free_run(columns, supply, start, stop):
+    """One run of the ring in tester mode within [start, stop): edges and edges modulo 32, the
+    narrowest and widest pulse of either phase over that phase's median, after-stop, gaps."""
+    time = columns["time"]
+    figures = burst_figures(time, columns["ph1"], columns["ph2"], supply, start, stop)
+    edges = figures["edges"]
+    ratios = []
+    for name in ("ph1", "ph2"):
+        train = [pulse for pulse in pulses(time, columns[name], supply / 2) if start <= pulse[0] < stop]
+        if len(train) < 2:
+            raise MeasureError(f"{name} has fewer than two pulses in the run from {start:.4g} s")
+        middle = statistics.median(fall - rise for rise, fall in train)
+        ratios += [min(fall - rise for rise, fall in train) / middle, max(fall - rise for rise, fall in train) / middle]
+    return {"edges": edges, "edges_mod32": [edge % 32 for edge in edges], "width_ratio": [min(ratios), max(ratios)],
+            "after_stop_frac": figures["after_stop_frac"], "gap_ps": figures["gap_ps"]}
+
+
+def tester_runs(columns, supply_name, after=0.0, runs=None):
+    """[(run index, figures)] of every run of the ring in tester mode: from each rise of test after
+    the time after to the next rise or the end of the record. runs, if given, is how many there must be."""
+    for name in ("test", "ph1", "ph2", supply_name):
         if name not in columns:
             raise MeasureError(f"the table has no column {name}")
     time, supply = columns["time"], columns[supply_name][-1]
     if not 0.5 < supply < 2:
         raise MeasureError(f"the supply reads {supply:g} V")
-    figures = burst_figures(time, columns["ph1"], columns["ph2"], supply, start, time[-1])
-    edges = figures["edges"]
-    ratios = []
-    for name in ("ph1", "ph2"):
-        train = [pulse for pulse in pulses(time, columns[name], supply / 2) if pulse[0] >= start]
-        if len(train) < 2:
-            raise MeasureError(f"{name} has fewer than two pulses")
-        middle = statistics.median(fall - rise for rise, fall in train)
-        ratios += [min(fall - rise for rise, fall in train) / middle, max(fall - rise for rise, fall in train) / middle]
-    return {"edges": edges, "edges_mod32": [edge % 32 for edge in edges], "width_ratio": [min(ratios), max(ratios)],
-            "after_stop_frac": figures["after_stop_frac"], "gap_ps": figures["gap_ps"]}
+    rises = [rise for rise in crossings(time, columns["test"], supply / 2, True) if rise >= after]
+    if not rises:
+        raise MeasureError("test never rises")
+    if runs is not None and len(rises) != runs:
+        raise MeasureError(f"{len(rises)} runs in tester mode, not {runs}")
+    stops = rises[1:] + [time[-1]]
+    return [(index, free_run(columns, supply, start, stop)) for index, (start, stop) in enumerate(zip(rises, stops))]
 
 
 def _indices(text):
@@ -200,17 +216,20 @@ def _indices(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("table", help="wrdata file: time, strobe, ph1, ph2 and the supply")
+    parser.add_argument("table", help="wrdata file: time, strobe (or test), ph1, ph2 and the supply")
     parser.add_argument("--supply", default="vsrc", help="column of the supply voltage")
     parser.add_argument("--starts", help="strobe falls (0, 1, ...) that start a burst; default every one")
     parser.add_argument("--late", help="strobe falls whose burst may start late (latency_late_ns)")
-    parser.add_argument("--after", type=float, default=0.0, metavar="SECONDS", help="count strobe falls from this time on")
-    parser.add_argument("--free", type=float, metavar="SECONDS", help="tester mode: one free run from this time on")
+    parser.add_argument("--after", type=float, default=0.0, metavar="SECONDS", help="count strobe falls (tester mode: test rises) from this time on")
+    parser.add_argument("--tester", action="store_true", help="tester mode: a run of the ring from each rise of test")
+    parser.add_argument("--runs", type=int, help="tester mode: the number of runs the table must hold")
     args = parser.parse_args(argv)
     try:
+        if args.runs is not None and not args.tester:
+            raise MeasureError("--runs goes with --tester")
         columns = read_table(args.table)
-        if args.free is not None:
-            found = [("free", free_run(columns, _plain(args.supply), args.free))]
+        if args.tester:
+            found = tester_runs(columns, _plain(args.supply), args.after, args.runs)
         else:
             starts = _indices(args.starts) if args.starts else None
             found = bursts(columns, _plain(args.supply), starts, set(_indices(args.late)), args.after)
@@ -218,7 +237,7 @@ def main(argv=None):
         print(f"burst_measure: {error}", file=sys.stderr)
         return 1
     for label, figures in found:
-        print(f"* burst from strobe {label}")
+        print(f"* {'run in tester mode' if args.tester else 'burst from strobe'} {label}")
         for name, values in figures.items():
             for value in values:
                 print(f"{name} = {value:.6g}")

@@ -30,6 +30,10 @@ xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 .save v(a) v(b)
 
 .control
+* reltol 1e-3 here (the configuration's 1e-4 elsewhere): the step stays at most 50 ps (the
+* transients' step). At typical, -40 C, 1.08 V (the worst point of typical) deviation_pct read
+* 8.97 against 9.06 at 1e-4, in less than half the CPU time (schematic).
+option reltol=1e-3
 * the corner's supply and temperature, kept for after the trim
 let vcorner = @vsup[dc]
 set tcorner = $temp

@@ -6,6 +6,12 @@
 * sets the slot lengths (16 ns + 5.3 periods, with f assumed >= f0 (1 + 0.55 c / 31)); each
 * window is checked to end before the next step. The deck sets no seed: signoff's mismatch
 * samples (trim_step_mismatch) run this same deck.
+* Accuracy: vbp settles with a time constant of about 6.6 ns (28 kohm against 235 fF, from an
+* AC impedance run at typical), so 16 ns leaves a residue of each step, nearly the same for
+* every code. Against runs that settle 48 ns (reltol 1e-3), the 31 ratios of this deck moved by
+* 0.024 to 0.044 rms and 0.14 at most (typical nominal, typical sample 9, slow_cold sample 3;
+* schematic); 2 periods in place of 4 saved about a quarter of the time and raised that error
+* to 0.06 to 0.07 rms at typical (doc/failures.md, CI time).
 * Schematic of hbc_bias, hbc_dac, hbc_ring, hbc_phase.
 * Loads: a and b drive the phase block hbc_phase (schematic), ph1 and ph2 250 fF of kit MIM.
 .include spice/hbc_core.spice
@@ -35,9 +41,11 @@ xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 .save v(a)
 
 .control
-* reltol 1e-3 here (the configuration's 1e-4 elsewhere): against a run at 1e-4 the 31 ratios
-* moved by 0.04 at most (typical, schematic), in half the CPU time
-option reltol=1e-3
+* reltol 3e-3 here (the configuration's 1e-4 elsewhere). The step stays at most 50 ps (the
+* transient's step) on the same grid for every code, and the ratios are differences within one
+* run: against reltol 1e-3 the ratios moved by no more than the settling residue above, in 0.7
+* of the CPU time (typical, schematic); against 1e-4, 1e-3 had moved them by 0.04 at most.
+option reltol=3e-3
 setplot const
 let vs = @vsup[dc]
 let vh = vs / 2

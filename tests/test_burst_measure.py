@@ -179,13 +179,75 @@ def test_strobe_falls_before_after_are_not_counted(tmp_path, capsys):
     assert found["edges"] == [0, 0, 32, 32]
 
 
-def test_free_run_counts_modulo_32(tmp_path, capsys):
-    one, two = burst(first_rise=20e-9, count=40)
-    signals = {"ph1": pulse_corners(one), "ph2": pulse_corners(two), "vsrc": [(0.0, VDD), (1.0, VDD)]}
-    code, found = run_main(tmp_path, capsys, signals, 400e-9, "--free", "10e-9")
+def pin_corners(rises_falls, edge=EDGE):
+    """The test pin: low at rest, high from each rise to its fall."""
+    corners = [(0.0, 0.0)]
+    for rise, fall in rises_falls:
+        corners += [(rise, 0.0), (rise + edge, VDD), (fall, VDD), (fall + edge, 0.0)]
+    return corners
+
+
+def ring_runs(counts, gap=400e-9, first=20e-9):
+    """One run of the ring a test pulse, with counts[k] pulses on each phase in run k."""
+    ones, twos, tests = [], [], []
+    for index, count in enumerate(counts):
+        start = first + index * gap
+        one, two = burst(first_rise=start + 2e-9, count=count)
+        ones, twos = ones + one, twos + two
+        tests.append((start, start + 12e-9))
+    return {"test": pin_corners(tests), "ph1": pulse_corners(ones), "ph2": pulse_corners(twos),
+            "vsrc": [(0.0, VDD), (1.0, VDD)]}
+
+
+def test_tester_runs_count_modulo_32(tmp_path, capsys):
+    code, found = run_main(tmp_path, capsys, ring_runs([40, 32]), 800e-9, "--tester", "--after", "10e-9")
     assert code == 0
-    assert found["edges"] == [40, 40]
-    assert found["edges_mod32"] == [8, 8]
+    assert found["edges"] == [40, 40, 32, 32]
+    assert found["edges_mod32"] == [8, 8, 0, 0]
+    assert found["width_ratio"] == pytest.approx([1.0, 1.0, 1.0, 1.0], abs=1e-6)
+    assert found["after_stop_frac"] == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_tester_runs_restart_shows_in_its_own_run(tmp_path, capsys):
+    """A restart of 31 more pulses in the second of three runs: that run alone is off by 31."""
+    code, found = run_main(tmp_path, capsys, ring_runs([32, 63, 32]), 1200e-9, "--tester", "--runs", "3")
+    assert code == 0
+    assert found["edges_mod32"] == [0, 0, 31, 31, 0, 0]
+
+
+@pytest.mark.parametrize("narrow", [0, 31])
+def test_tester_runs_runt_in_either_place(tmp_path, capsys, narrow):
+    """A runt first or last in the run: the narrowest width over the median shows it."""
+    signals = ring_runs([32])
+    one = [(start, width) for start, width in burst(first_rise=22e-9)[0]]
+    one[narrow] = (one[narrow][0], WIDTH * 0.3)
+    signals["ph1"] = pulse_corners(one)
+    code, found = run_main(tmp_path, capsys, signals, 400e-9, "--tester", "--runs", "1")
+    assert code == 0
+    assert found["width_ratio"][0] == pytest.approx(0.3, abs=0.01)
+
+
+def test_tester_runs_wrong_number_fails(tmp_path, capsys):
+    code, found = run_main(tmp_path, capsys, ring_runs([32] * 5), 2100e-9, "--tester", "--runs", "6")
+    assert code == 1 and not found
+
+
+def test_tester_runs_one_dead_run_fails(tmp_path, capsys):
+    """Six test pulses, but the ring never starts in the fourth: the table fails as a whole."""
+    code, found = run_main(tmp_path, capsys, ring_runs([32, 32, 32, 0, 32, 32]), 2500e-9, "--tester", "--runs", "6")
+    assert code == 1 and not found
+
+
+def test_tester_mode_needs_the_test_column(tmp_path, capsys):
+    signals = ring_runs([32])
+    del signals["test"]
+    code, found = run_main(tmp_path, capsys, signals, 400e-9, "--tester")
+    assert code == 1 and not found
+
+
+def test_runs_without_tester_mode_fails(tmp_path, capsys):
+    code, found = run_main(tmp_path, capsys, one_burst_signals(), 400e-9, "--runs", "1")
+    assert code == 1 and not found
 
 
 def test_missing_file_fails(tmp_path, capsys):

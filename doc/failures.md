@@ -107,3 +107,38 @@ estimated wire loads; no layout exists yet.
   (schematic, burst bench, ss, 1.08 V, -40 C, strobe edges about 1.5 ns through rppd and MIM);
   1.33 ns at typical. The plan's budget (trigger 250 ps, en 100, first stage 500, decode 150,
   driver 200) is to be checked term by term at slow_cold in the next issue; kept as a pending row.
+
+## Sign-off run time (R7, the 30-minute aim)
+
+- **CI far over its 30-minute aim.** Figure: a clean clone's `.ci/run` at commit c26233a took 53
+  minutes on 8 cores (about 390 CPU-minutes: trim_steps 213 in 63 runs, burst 55, test_exit 49,
+  burst_close 39, drift 32). Cause, measured on the schematic at typical: ngspice spends about
+  90% of its time evaluating the kit's PSP devices, 1 ms a Newton iteration for the 214
+  transistors of the core benches and 3.7 ms for the 750 of the whole circuit (the counter is
+  448 of them); a running ring needs a step of about 35 to 50 ps. A 32-cycle burst of the whole
+  circuit costs about 125 s, a 56 ns tester-mode trim transient with its operating point
+  about 38 s, and trim_steps' 1.6 us transient about 200 s, of which the 16 ns settle
+  after each code step is a third: vbp settles with a time constant of 6.6 ns (28 kohm against
+  235 fF, AC impedance at typical), and the carries kick it through the 80 mV between vbp and
+  the dump diode. Attempts, each on one bench at typical (ratios compared with runs that settle
+  48 ns):
+  1. trim_steps with 6 or 8 ns of settle: ratios off by 0.13 to 0.24 rms (0.16 with a narrower
+     dump diode at 6 ns); not taken.
+  2. trim_steps with the ring stopped while it settles (20 ns at rest, then 1.5 periods): no
+     faster (the 50 ps step holds at rest too), 0.045 rms; not taken.
+  3. A larger largest step (100 ps, 1 ns): fewer points, more Newton iterations, no faster, and
+     0.1 rms at 1 ns; not taken.
+  4. trim_steps at reltol 3e-3 (was 1e-3), the 50 ps step kept: 0.7 of the time, ratios 0.024 to
+     0.044 rms from the settled runs (0.030 before); taken. 2 periods in place of 4: a further
+     quarter, 0.06 to 0.07 rms; not taken.
+  5. drift at reltol 1e-3 (was the configuration's 1e-4): 50 s against about 140 s a point
+     (the latter with more runs beside it), the worst typical point 8.97% against 9.06%; taken.
+  6. Whole circuit with trtol 2, 3 or 7 (trap, reltol 1e-3): at 3 and 7 the ring stopped
+     after a few pulses or never ran (numerical); 2 saved 17% and moved the latency by 2%; gear
+     at reltol 1e-4 took 1.6 times as long. The fixture keeps trtol 1.
+  7. Newton iteration limit (itl4 20 to 100), KLU, a supply decoupling capacitor in the core
+     fixture: no change in time.
+  8. test_exit as one transient with six entries into tester mode (was six transients, each
+     from power-up): five power-ups fewer a corner; taken.
+  What remains is over the aim: the locked rows need 63 trim_steps runs of about 2.5
+  CPU-minutes and 10 whole-circuit runs of 10 to 13 CPU-minutes. Open (pending row ci-time).
