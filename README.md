@@ -38,20 +38,18 @@ failures met (`doc/failures.md`) and the second review's cases (`doc/design_revi
 
 ## Results
 
-Figures from the schematic (xschem netlists with estimated wire loads; no layout yet). Core rows:
-`signoff run signoff/hawburstclock.toml` of commit 53a6c90, stopped after its core benches had run
-(figures read from each run's log); whole-circuit rows: `signoff sim signoff/hawburstclock.toml
-burst|burst_close|test_exit` of commit ca45a52 at typical and fast_hot, and at slow_cold with the
-supply decoupling capacitor taken out as now committed (commit 68f0b3b: burst and burst_close at
-all three corners; test_exit figures are from ca45a52); crossings: `signoff run
-signoff/crossings.toml` (SIGNOFF PASS). CI's `signoff run` rewrites the full table in
-`build/signoff/hawburstclock/spec/table.md`.
+Figures from the schematic (xschem netlists with estimated wire loads; no layout yet), all from
+one run: `.ci/run` on a clean clone of commit 71a95c8 with an empty HOME (`signoff run
+signoff/hawburstclock.toml`: SIGNOFF OPEN, every miss listed in `signoff/pending`; `signoff run
+signoff/crossings.toml`: SIGNOFF PASS; CI wall time 47 min 29 s on 8 cores). Each cell is the
+least to the greatest value printed at that corner; CI's `signoff run` rewrites the full table
+in `build/signoff/hawburstclock/spec/table.md`.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | burst_typical, burst_edges: rising edges a phase a strobe | 32 | 32 | 32 | 32 | met |
-| burst_full_width | 0.9 to 1.1 | 0.964 to 1.001 | 0.981 to 1.005 | 0.955 to 1.019 | met |
-| burst_after_stop | at most 0.1 | 4.8e-6 | 2.4e-6 | 8.7e-6 | met |
+| burst_full_width | 0.9 to 1.1 | 0.965 to 1.000 | 0.981 to 1.005 | 0.956 to 1.018 | met |
+| burst_after_stop | at most 0.1 | 5.0e-6 | 2.4e-6 | 8.6e-6 | met |
 | burst_latency (ns) | at most 1.5 | 1.33 | **1.92** | 1.02 | missed at slow_cold, pending |
 | phase1_duty (%) | 20 to 34 | 29.2 to 29.6 | 29.3 to 29.6 | 29.1 to 29.4 | met |
 | phase_gap (ps) | at least 50 | 1109 | 1337 | 1163 | met |
@@ -59,22 +57,23 @@ signoff/crossings.toml` (SIGNOFF PASS). CI's `signoff run` rewrites the full tab
 | trim_window (%) | at most 2 | 0.10 | 0.27 | 0.95 | met |
 | trim_margin_low (%) | at least 5 | 23.4 | 32.0 | 17.5 | met |
 | trim_margin_high (%) | at least 5 | 38.3 | 16.3 | 60.5 | met |
-| drift (%), worst of 6 points | at most 20 | 9.06 | 14.08 | 7.19 | met |
-| trim_step | 0.4 to 2 | 0.70 to 1.19 (with the 20 samples) | 0.75 to 1.24 | 0.83 to 1.13 | met |
-| trim_step_mismatch, 20 samples | 0.4 to 2 | (as above) | (as above) | (as above) | met |
+| drift (%), worst of 6 points | at most 20 | 8.97 | 14.02 | 7.08 | met |
+| trim_step | 0.4 to 2 | 0.86 to 1.11 | 0.89 to 1.10 | 0.78 to 1.22 | met |
+| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.71 to 1.19 | 0.75 to 1.23 | 0.71 to 1.25 | met |
 | bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.01 / 0 | 0.94 / 0 | 0.94 / 0 | met |
 | bias_started (uA) | at least 1 | 3.48 | 2.78 | 4.36 | met |
 | bias_final_match (%) (project row) | at most 2 | 2e-7 | 2e-7 | 7e-7 | met |
 | burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
-| burst_close_latency (ns) (project row) | at most 1.5 | 1.33 | **1.92** | 1.02 | missed at slow_cold, pending |
-| burst_close_full_width (project row) | 0.9 to 1.1 | 0.96 to 1.00 | 0.987 to 1.008 | 0.954 to 1.019 | met |
-| test_exit_whole_bursts (project row) | 0 | 0 | 0 | 0 | met |
-| test_exit_full_width (project row) | 0.9 to 1.1 | 0.968 to 1.003 | 0.973 to 1.006 | 0.956 to 1.005 | met |
-| test_exit_after_stop (project row) | at most 0.1 | 3.4e-6 | 3.6e-6 | 9.0e-6 | met |
+| burst_close_latency (ns) (project row) | at most 1.5 | 1.31 to 1.33 | **1.91 to 1.92** | 1.02 | missed at slow_cold, pending |
+| burst_close_full_width (project row) | 0.9 to 1.1 | 0.965 to 1.002 | 0.987 to 1.008 | 0.954 to 1.018 | met |
+| test_exit_whole_bursts (project row), six runs a corner | 0 | 0 | 0 | 0 | met |
+| test_exit_full_width (project row) | 0.9 to 1.1 | 0.967 to 1.004 | 0.974 to 1.005 | 0.956 to 1.005 | met |
+| test_exit_after_stop (project row) | at most 0.1 | 2.7e-6 | 2.5e-6 | 9.5e-6 | met |
 | crossing_trim_window / margins (crossings.toml) | 2 / 5 / 5 | ss, res bcs and ff, res wcs: met (SIGNOFF PASS) | | | met |
 | low_supply_burst (stretch, 0.9 V) | 32 | 32 (latency 2.31 ns) | | | met (stretch) |
 | period_jitter (stretch, ps) | at most 10 | 19.5 (estimate from .noise) | | | missed (stretch) |
 | model_*, tester_*, reset_unknowns, flow_* | | not built yet | | | pending |
+| CI wall time (aim, not a row) | 30 min | 47.5 min on 8 cores | | | missed, pending (ci-time) |
 
 The main job's plot, `doc/burst_typical.png` (schematic, typical, the run above): the first burst,
 and its first cycles.

@@ -140,5 +140,10 @@ estimated wire loads; no layout exists yet.
      fixture: no change in time.
   8. test_exit as one transient with six entries into tester mode (was six transients, each
      from power-up): five power-ups fewer a corner; taken.
-  What remains is over the aim: the locked rows need 63 trim_steps runs of about 2.5
-  CPU-minutes and 10 whole-circuit runs of 10 to 13 CPU-minutes. Open (pending row ci-time).
+  With 4, 5 and 8: `.ci/run` on a clean clone of 71a95c8 took 47 min 29 s (about 313
+  CPU-minutes: trim_steps 170 in 63 runs of 161 s, burst 42, burst_close 39, test_exit 42,
+  drift 15; the spec check 43 minutes, the planted fault 3, the crossings 2). signoff starts
+  the runs in the order of the rows, so the project's whole-circuit rows (burst_close,
+  test_exit: six runs of 12 to 14 minutes) start last and ran on 7 of the 8 cores for the last
+  15 minutes. Even packed perfectly, 313 CPU-minutes are 39 minutes on 8 cores: the locked rows
+  need 63 trim_steps runs and 10 whole-circuit runs at these costs. Open (pending row ci-time).
