@@ -150,15 +150,21 @@ def burst_figures(time, ph1, ph2, supply, start, stop):
                       "duty_pct": [min(duties), max(duties)], "gap_ps": [min(gaps)]}
 
 
-def bursts(columns, supply_name, starts=None, late=(), after=0.0):
-    """[(strobe index, figures)] of every burst, from the strobe falls named in starts.
-    Strobe falls before the time after (the power-up) are not counted."""
-    for name in ("strobe", "ph1", "ph2", supply_name):
+def _time_and_supply(columns, supply_name, start_name):
+    """The time column and the supply (its last value), once the columns a record needs are there."""
+    for name in (start_name, "ph1", "ph2", supply_name):
         if name not in columns:
             raise MeasureError(f"the table has no column {name}")
     time, supply = columns["time"], columns[supply_name][-1]
     if not 0.5 < supply < 2:
         raise MeasureError(f"the supply reads {supply:g} V")
+    return time, supply
+
+
+def bursts(columns, supply_name, starts=None, late=(), after=0.0):
+    """[(strobe index, figures)] of every burst, from the strobe falls named in starts.
+    Strobe falls before the time after (the power-up) are not counted."""
+    time, supply = _time_and_supply(columns, supply_name, "strobe")
     falls = [fall for fall in crossings(time, columns["strobe"], supply / 2, False) if fall >= after]
     if not falls:
         raise MeasureError("the strobe never falls")
@@ -195,12 +201,7 @@ def free_run(columns, supply, start, stop):
 def tester_runs(columns, supply_name, after=0.0, runs=None):
     """[(run index, figures)] of every run of the ring in tester mode: from each rise of test after
     the time after to the next rise or the end of the record. runs, if given, is how many there must be."""
-    for name in ("test", "ph1", "ph2", supply_name):
-        if name not in columns:
-            raise MeasureError(f"the table has no column {name}")
-    time, supply = columns["time"], columns[supply_name][-1]
-    if not 0.5 < supply < 2:
-        raise MeasureError(f"the supply reads {supply:g} V")
+    time, supply = _time_and_supply(columns, supply_name, "test")
     rises = [rise for rise in crossings(time, columns["test"], supply / 2, True) if rise >= after]
     if not rises:
         raise MeasureError("test never rises")
