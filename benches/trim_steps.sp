@@ -11,7 +11,7 @@
 * every code. Against runs that settle 48 ns (reltol 1e-3), the 31 ratios of this deck moved by
 * 0.024 to 0.044 rms and 0.14 at most (typical nominal, typical sample 9, slow_cold sample 3;
 * schematic); 2 periods in place of 4 saved about a quarter of the time and raised that error
-* to 0.06 to 0.07 rms at typical (doc/failures.md, CI time).
+* to 0.06 to 0.07 rms at typical (doc/failures.md, sign-off run time).
 * Schematic of hbc_bias, hbc_dac, hbc_ring, hbc_phase.
 * Loads: a and b drive the phase block hbc_phase (schematic), ph1 and ph2 250 fF of kit MIM.
 .include spice/hbc_core.spice
