@@ -181,7 +181,7 @@ def bursts(columns, supply_name, starts=None, late=(), after=0.0):
     return found
 
 
-def free_run(columns, supply, start, stop):
+def tester_run(columns, supply, start, stop):
     """One run of the ring in tester mode within [start, stop): edges and edges modulo 32, the
     narrowest and widest pulse of either phase over that phase's median, after-stop, gaps."""
     time = columns["time"]
@@ -208,7 +208,7 @@ def tester_runs(columns, supply_name, after=0.0, runs=None):
     if runs is not None and len(rises) != runs:
         raise MeasureError(f"{len(rises)} runs in tester mode, not {runs}")
     stops = rises[1:] + [time[-1]]
-    return [(index, free_run(columns, supply, start, stop)) for index, (start, stop) in enumerate(zip(rises, stops))]
+    return [(index, tester_run(columns, supply, start, stop)) for index, (start, stop) in enumerate(zip(rises, stops))]
 
 
 def _indices(text):

@@ -219,7 +219,7 @@ def test_tester_runs_restart_shows_in_its_own_run(tmp_path, capsys):
 def test_tester_runs_runt_in_either_place(tmp_path, capsys, narrow):
     """A runt first or last in the run: the narrowest width over the median shows it."""
     signals = ring_runs([32])
-    one = [(start, width) for start, width in burst(first_rise=22e-9)[0]]
+    one = list(burst(first_rise=22e-9)[0])
     one[narrow] = (one[narrow][0], WIDTH * 0.3)
     signals["ph1"] = pulse_corners(one)
     code, found = run_main(tmp_path, capsys, signals, 400e-9, "--tester", "--runs", "1")
