@@ -12,6 +12,7 @@ a stage edge, 4 to 8 uA. Measured (trim bench, 1.2 V, 27 C): typical 122.5 MHz a
 code 31, 160 MHz at code 11; ring supply 19.6 uA while running at code 11 (3.9 uA at 20% burst duty).
 Drift at the trimmed code (drift bench, worst point): typical 9.0%, slow_cold 14.1%, fast_hot 7.2%.} -500 -760 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -500 0 0 {name=p1 lab=en}
+C {iopin.sym} -500 -530 0 0 {name=p8 lab=start}
 C {iopin.sym} -500 -470 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -500 -440 0 0 {name=p3 lab=vbp}
 C {iopin.sym} -500 -410 0 0 {name=p4 lab=a}
@@ -42,6 +43,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -90 0 0 {name=MNA0 l=0.13u w=0.3u ng=1 m=1 mode
 C {lab_pin.sym} -20 -90 0 0 {name=l0p lab=en}
 C {lab_pin.sym} 20 -90 0 0 {name=l0q lab=VSS}
 C {lab_pin.sym} 20 -60 0 0 {name=l0r lab=sn0}
+T {start pull-down: on only while start is set (strobe to the first a-rise), so the burst's first N0 fall is not starved; the first ph1 pulse still spans four starved stages. 1u/0.13u: several times the starve device} -300 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -30 0 0 {name=MNF0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -30 0 0 {name=l0ff lab=start}
+C {lab_pin.sym} -180 -60 0 0 {name=l0fd lab=sn0}
+C {lab_pin.sym} -180 -30 0 0 {name=l0fb lab=VSS}
+C {lab_pin.sym} -180 0 0 0 {name=l0fs lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNS0 l=0.5u w=0.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -30 0 0 {name=l0s lab=vbn}
 C {lab_pin.sym} 20 -30 0 0 {name=l0t lab=VSS}

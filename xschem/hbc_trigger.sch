@@ -17,6 +17,7 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=strobe}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=init}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=run}
 C {iopin.sym} -300 -180 0 0 {name=p4 lab=start_n}
+C {iopin.sym} -420 -180 0 0 {name=p7 lab=start}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
