@@ -42,6 +42,16 @@ estimated wire loads; no layout exists yet.
   within the 5 us start-up budget. Fix: M5 copies M4 (2.2 uA); settling takes 1.0 us.
 - **Pre-run too short at slow_cold.** Cause: trim_steps' code-0 pre-run found no 4 periods at
   1.08 V, -40 C. Fix: 80 ns.
+- **Period jitter over the 10 ps stretch row (issue 6, item 6; one attempt).** Cause: the jitter
+  bench's estimate at typical is 19.5 ps: 16.5 ps common to all stages from the noise of vbn and
+  vbp (the DAC's small diodes, filtered only by the ring's two 5 um MIM caps) and 10.4 ps from
+  the stages' own devices. Attempt: larger decoupling MIM on vbn and vbp, run by hand on the
+  jitter deck that `signoff sim signoff/hawburstclock.toml jitter --corner typical` wrote
+  (schematic, build/exp_jit): 15 um caps 14.6 ps (bias 10.2), 25 um caps 12.5 ps (bias 6.9; own
+  10.4 unchanged). Not adopted: the stages' own part alone is over 10 ps, which only a larger
+  ring (about 2.2 times the current and capacitance of every stage, and the DAC with it) would
+  bring down; and 25 um caps make vbp about five times slower (28 kohm with about 1.2 pF), so
+  trim_steps' 16 ns settle and the start-up time would grow. The row stays a stretch miss.
 - **ngspice control language.** A vector made with `let` after an analysis is not found once the
   next analysis makes a new plot: the search state lives in the const plot. `$&vec[i]` does not
   expand: copy the element to a scalar first. After `noise` the current plot is the integral:
