@@ -1,5 +1,8 @@
 # hawburstclock: build and sign-off.
-#   make netlists   xschem leaf schematics -> build/xschem/*.spice
+#   make netlists   xschem leaf schematics -> build/xschem/*.spice, the core's joined schematic
+#                   build/core/hbc_core.spice and its layout build/layout/hbc_core.gds
+#   make gds        the core's layout alone (Magic, layout/hbc_core.tcl)
+#   make layout-png doc/hbc_core_layout.png from the GDS (KLayout)
 #   make burst      the main job: a burst at the typical corner, with its plot
 #   make test       the project's own tests (measurement code, planted faults)
 #   make signoff    signoff run on every configuration in signoff/
@@ -9,11 +12,11 @@ SCH := $(wildcard xschem/*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists burst test signoff clean
+.PHONY: all setup netlists gds layout-png burst test signoff clean
 
 all: netlists
 
-netlists: $(NET)
+netlists: $(NET) build/core/hbc_core.spice build/layout/hbc_core.gds
 
 # xschem exits 1 with no netlist where HOME has no .xschem; undo_type memory keeps
 # parallel runs apart. The netlist must open with the cell's own .subckt line.
@@ -21,6 +24,25 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# The drawn core's schematic for LVS and simulation: the three leaves and spice/hbc_core.spice,
+# without their estimated wire loads (the cparasitic lines): the layout's own are extracted.
+build/core/hbc_core.spice: build/xschem/hbc_bias.spice build/xschem/hbc_dac.spice build/xschem/hbc_ring.spice spice/hbc_core.spice
+	@mkdir -p build/core
+	cat $^ | grep -vi ' cparasitic ' > $@
+
+# The drawn core's layout, from its Magic script on the kit's device generators.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+gds: build/layout/hbc_core.gds
+build/layout/hbc_core.gds: layout/hbc_core.tcl
+	@mkdir -p build/layout
+	HBC_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^hbc_core:' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: build/layout/hbc_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/hbc_core_layout.png
 
 # Python packages that the tests and plots import (requirements.txt).
 setup:
