@@ -473,34 +473,250 @@ set hdac [leaf hbc_dac $rows]
 array set ydac [array get spiney]
 
 # ---------------------------------------------------------------- hbc_ring
-# One row of seven equal stage slots, in the order 0 6 1 5 2 4 3: stage k drives stage k+1 one
-# or two slots away, and N6 returns to stage 0 from the next slot. A slot is an NMOS run
-# (starve device, inverter or NAND, tap buffer) and a PMOS run (the same); stages 1..6 leave
-# gaps where stage 0 has its second NAND input and start pull-down, so all slots are equal and
-# every tap buffer sits at the same place in its slot. Above: the two 5 x 5 um MIM capacitors.
-array unset spiney
-set r {}
-foreach k {0 6 1 5 2 4 3} {
+# The ring's nodes carry a few fF of devices, so its wiring is drawn short and apart from the
+# generic rows: a PMOS row above an NMOS row, NMOS gate contacts on top and PMOS ones below, so
+# that a column's gates meet in Metal1 across the gap and its drains in Metal2. Seven equal
+# stage slots in the order 0 6 1 5 2 4 3 (stage k drives stage k+1 one or two slots away, N6
+# returns to stage 0 from the next slot). A slot's columns: inverter (stage 0: NAND input N6),
+# NAND input en (stage 0 only), starve pair, start pull-down (stage 0 only), first and second
+# tap buffer; stages 1..6 leave stage 0's extra columns empty, so every slot is the same and
+# every tap buffer sits at the same place. Ring nodes, taps, vbp and en run on Metal3 tracks over
+# the PMOS row, vbn, start and sn0 over the NMOS row; VDD above and VSS below, to the spines.
+proc ringslot {k} {
     set km [expr {($k + 6) % 7}]
     set o [expr {$k == 0 ? "a" : ($k == 4 ? "b" : "o$k")}]
-    if {[llength $r]} {lappend r {gap 2.0}}
+    # columns: {pmos nmos}, each {NAME W L D G S} or ""
     if {$k == 0} {
-        lappend r {n XMNS0 0.77 0.5 sn0 vbn VSS} {n XMNF0 1 0.13 sn0 start VSS} \
-                  {n XMNA0 0.3 0.13 x0 en sn0} {n XMNB0 0.3 0.13 N0 N6 x0}
+        set c1 {{XMPB0 0.6 0.13 N0 N6 sp0} {XMNB0 0.3 0.13 N0 N6 x0}}
+        set c2 {{XMPA0 0.6 0.13 N0 en sp0} {XMNA0 0.3 0.13 x0 en sn0}}
+        set c4 {{} {XMNF0 1 0.13 sn0 start VSS}}
     } else {
-        lappend r [list n XMNS$k 0.77 0.5 sn$k vbn VSS] {gap 1.41} {gap 1.41} \
-                  [list n XMN$k 0.3 0.13 N$k N$km sn$k]
+        set c1 [list [list XMP$k 0.6 0.13 N$k N$km sp$k] [list XMN$k 0.3 0.13 N$k N$km sn$k]]
+        set c2 {{} {}}
+        set c4 {{} {}}
     }
-    lappend r [list n XMT1N$k 0.15 0.13 t$k N$k VSS] [list n XMT2N$k 0.5 0.13 $o t$k VSS]
-    if {$k == 0} {
-        lappend r {p XMPS0 1.55 0.5 sp0 vbp VDD} {p XMPA0 0.6 0.13 N0 en sp0} {p XMPB0 0.6 0.13 N0 N6 sp0}
-    } else {
-        lappend r [list p XMPS$k 1.55 0.5 sp$k vbp VDD] {gap 2.03} [list p XMP$k 0.6 0.13 N$k N$km sp$k]
-    }
-    lappend r [list p XMT1P$k 0.3 0.13 t$k N$k VDD] [list p XMT2P$k 1 0.13 $o t$k VDD]
+    set c3 [list [list XMPS$k 1.55 0.5 sp$k vbp VDD] [list XMNS$k 0.77 0.5 sn$k vbn VSS]]
+    set c5 [list [list XMT1P$k 0.3 0.13 t$k N$k VDD] [list XMT1N$k 0.15 0.13 t$k N$k VSS]]
+    set c6 [list [list XMT2P$k 1 0.13 $o t$k VDD] [list XMT2N$k 0.5 0.13 $o t$k VSS]]
+    return [list $c1 $c2 $c3 $c4 $c5 $c6]
 }
-set hring [leaf hbc_ring [list $r]]
-set hring [caprow $hring {{XCDN 5 5 vbn VSS} {XCDP 5 5 VDD vbp}}]
+# Adjacent source/drain pairs joined by a Metal1 link at mid-diffusion: {row name S name D}.
+# Stage 0's other sp0 and sn0 terminals reach their nets on tracks.
+proc ringlinks {k} {
+    if {$k == 0} {
+        return {{p XMPA0 S XMPS0 D} {n XMNB0 S XMNA0 D} {n XMNA0 S XMNS0 D}}
+    }
+    return [list [list p XMP$k S XMPS$k D] [list n XMN$k S XMNS$k D]]
+}
+
+proc ringleaf {cell order caps} {
+    global spinex spiney
+    set ::curcell $cell
+    load $cell
+    set gate_dy 0.5        ;# NMOS top to PMOS bottom
+    # make every device once, learn column widths (the same in every slot)
+    set slots {}
+    set colw {0 0 0 0 0 0}
+    foreach k $order {
+        set cols [ringslot $k]
+        set made {}
+        set ci 0
+        foreach c $cols {
+            set pair {}
+            foreach spec $c side {p n} {
+                if {$spec eq ""} {lappend pair {}; continue}
+                lassign $spec name w l
+                if {$side eq "p"} {
+                    set prm [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 1]
+                    set d [make $name sg13_lv_pmos $prm]
+                } else {
+                    set prm [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 1]
+                    set d [make $name sg13_lv_nmos $prm]
+                }
+                lappend pair [list $spec $d]
+                if {[lindex $d 2] > [lindex $colw $ci]} {lset colw $ci [lindex $d 2]}
+            }
+            lappend made $pair
+            incr ci
+        }
+        lappend slots [list $k $made]
+    }
+    # column centres: stage 0's empty columns keep their place in every slot
+    set YN 0.0
+    set YP [expr {$YN + $gate_dy}]
+    set x 0.5
+    set up {}; set dn {}; set bandp {}; set bandn {}
+    set ntop -1e9; set nbot 1e9; set ptop -1e9
+    set pos [dict create]   ;# name -> {D {x y} S {x y} G {x y}}
+    set pxa 1e9; set pxb -1e9
+    foreach s $slots {
+        lassign $s k made
+        set ci 0
+        foreach pair $made {
+            set xc [expr {$x + [lindex $colw $ci] / 2.0}]
+            set g {}
+            foreach pd $pair side {p n} {
+                if {$pd eq ""} {lappend g {}; continue}
+                lassign $pd spec d
+                lassign $d name def wd ht lab
+                lassign [dict get $lab G] gx gy
+                set lx [g [expr {$xc - $gx}]]
+                set ly [expr {$side eq "p" ? $YP : $YN - $ht}]
+                place $name $lx $ly
+                set t [dict create]
+                foreach ln {D G S} {
+                    lassign [dict get $lab $ln] ax ay
+                    dict set t $ln [list [expr {$lx + $ax}] [expr {$ly + $ay}]]
+                }
+                dict set pos $name $t
+                if {$side eq "p"} {
+                    set ptop [expr {max($ptop, $ly + $ht)}]
+                    set pxa [expr {min($pxa, $lx)}]; set pxb [expr {max($pxb, $lx + $wd)}]
+                } else {
+                    set nbot [expr {min($nbot, $ly)}]
+                }
+                lappend g [list $spec $t]
+            }
+            # gates: joined in Metal1 across the gap when both devices share the net
+            lassign $g gp gn
+            set xc [g $xc]
+            set xv [g [expr {$xc + 0.7}]]
+            if {$gp ne "" && $gn ne "" && [lindex $gp 0 4] eq [lindex $gn 0 4]} {
+                lassign [dict get [lindex $gp 1] G] - ypg
+                lassign [dict get [lindex $gn 1] G] - yng
+                paintr metal1 [expr {$xc - 0.13}] $yng [expr {$xc + 0.13}] $ypg
+                set ym [expr {($ypg + $yng) / 2.0}]
+                paintr metal1 $xc [expr {$ym - 0.105}] [expr {$xv + 0.15}] [expr {$ym + 0.105}]
+                via 1 $xv $ym
+                lappend bandp [list [lindex $gp 0 4] $xv $ym]
+            } else {
+                if {$gp ne ""} {
+                    lassign [dict get [lindex $gp 1] G] - ypg
+                    set yj [expr {$ypg - 0.02}]
+                    paintr metal1 $xc [expr {$yj - 0.105}] [expr {$xv + 0.15}] [expr {$yj + 0.105}]
+                    via 1 $xv $yj
+                    lappend bandp [list [lindex $gp 0 4] $xv $yj]
+                }
+                if {$gn ne ""} {
+                    lassign [dict get [lindex $gn 1] G] - yng
+                    set yj [expr {$yng + 0.02}]
+                    paintr metal1 $xc [expr {$yj - 0.105}] [expr {$xv + 0.15}] [expr {$yj + 0.105}]
+                    via 1 $xv $yj
+                    lappend bandn [list [lindex $gn 0 4] $xv $yj]
+                }
+            }
+            # drains: joined in Metal2 when both devices share the net
+            if {$gp ne "" && $gn ne "" && [lindex $gp 0 3] eq [lindex $gn 0 3]} {
+                lassign [dict get [lindex $gp 1] D] xd ypd0
+                lassign [dict get [lindex $gn 1] D] - ynd0
+                set xd [g $xd]
+                set ypd [g [expr {$ypd0 + 0.1}]]; set ynd [g [expr {$ynd0 - 0.1}]]
+                via 1 $xd $ypd
+                via 1 $xd $ynd
+                # Metal1 pads big enough for the minimum area
+                paintr metal1 [expr {$xd - 0.15}] [expr {$ypd0 - 0.08}] [expr {$xd + 0.15}] [expr {$ypd + 0.155}]
+                paintr metal1 [expr {$xd - 0.15}] [expr {$ynd - 0.155}] [expr {$xd + 0.15}] [expr {$ynd0 + 0.08}]
+                paintr metal2 [expr {$xd - 0.1}] $ynd [expr {$xd + 0.1}] $ypd
+                lappend bandp [list [lindex $gp 0 3] $xd $ypd]
+            }
+            set x [expr {$x + [lindex $colw $ci] + 0.6}]
+            incr ci
+        }
+        set x [expr {$x + 1.0}]
+    }
+    set ntop $YN
+    # the other source/drain terminals: links, tracks, or the supply channels
+    set linked [dict create]
+    foreach s $slots {
+        foreach lk [ringlinks [lindex $s 0]] {
+            lassign $lk side a ta b tb
+            lassign [dict get $pos $a $ta] xa ya
+            lassign [dict get $pos $b $tb] xb yb
+            set y [expr {$side eq "p" ? min($ya, $yb) : max($ya, $yb)}]
+            paintr metal1 $xa [expr {$y - 0.1}] $xb [expr {$y + 0.1}]
+            dict set linked $a.$ta 1
+            dict set linked $b.$tb 1
+        }
+    }
+    foreach s $slots {
+        lassign $s k made
+        foreach pair $made {
+            lassign $pair pp pn
+            set joined [expr {$pp ne "" && $pn ne "" && [lindex $pp 0 3] eq [lindex $pn 0 3]}]
+            foreach pd $pair side {p n} {
+                if {$pd eq ""} continue
+                lassign [lindex $pd 0] name w l dnet gnet snet
+                foreach ln {D S} net [list $dnet $snet] {
+                    if {$ln eq "D" && $joined} continue
+                    lassign [dict get $pos $name $ln] tx ty
+                    if {$net eq "VDD"} {lappend up [list VDD $tx $ty 0.3]; continue}
+                    if {$net eq "VSS"} {lappend dn [list VSS $tx $ty 0.3]; continue}
+                    # a net that stays on its link needs no track (sp1..6, sn1..6, x0)
+                    if {[dict exists $linked $name.$ln] && ![string match {s?0} $net]} continue
+                    if {[dict exists $linked $name.$ln] && $net eq "sn0" && $name ne "XMNA0"} continue
+                    if {[dict exists $linked $name.$ln] && $net eq "sp0" && $name ne "XMPA0"} continue
+                    set tx [g $tx]
+                    set vy [g [expr {$side eq "p" ? $ty + 0.1 : $ty - 0.1}]]
+                    via 1 $tx $vy
+                    paintr metal1 [expr {$tx - 0.15}] [expr {min($ty, $vy) - 0.105}] [expr {$tx + 0.15}] [expr {max($ty, $vy) + 0.105}]
+                    if {$side eq "p"} {lappend bandp [list $net $tx $vy]} else {lappend bandn [list $net $tx $vy]}
+                }
+            }
+        }
+    }
+    # tracks over the rows: Metal2 from each terminal's via to its net's track
+    foreach band [list $bandp $bandn] y0 [list [expr {$YP + 0.3}] [expr {$YN - 0.3}]] dir {1 -1} {
+        set pk [pack $band]
+        dict for {net v} [lindex $pk 1] {
+            lassign $v i a b
+            set ty [expr {$y0 + $dir * 0.5 * $i}]
+            paintr metal3 [expr {$a - 0.25}] [expr {$ty - 0.1}] [expr {$b + 0.25}] [expr {$ty + 0.1}]
+            if {[info exists spinex($net)]} {via 3 $spinex($net) $ty; lappend spiney($net) $ty}
+        }
+        foreach t $band {
+            lassign $t net tx vy
+            set tx [g $tx]
+            set ty [expr {$y0 + $dir * 0.5 * [lindex [dict get [lindex $pk 1] $net] 0]}]
+            set y1 [expr {min($ty, $vy)}]; set y2 [expr {max($ty, $vy)}]
+            # at least 0.72 um of Metal2 (minimum area)
+            if {$y2 - $y1 < 0.72} {set ym [expr {($y1 + $y2) / 2.0}]; set y1 [expr {$ym - 0.36}]; set y2 [expr {$ym + 0.36}]}
+            paintr metal2 [expr {$tx - 0.1}] $y1 [expr {$tx + 0.1}] $y2
+            via 2 $tx $ty
+        }
+        if {$dir > 0} {set ntrp [lindex $pk 0]} else {set ntrn [lindex $pk 0]}
+    }
+    # wells and ties: one NWell over the PMOS row with its n-tap strip above, a p-tap strip
+    # below the NMOS row; the supplies in their channels
+    set ytp [expr {$ptop + 1.0}]
+    paintr nwell [expr {$pxa - 0.3}] $YP [expr {$pxb + 0.6}] [expr {$ytp + 0.6}]
+    paintr nsd [expr {$pxa}] [expr {$ytp - 0.18}] [expr {$pxb}] [expr {$ytp + 0.18}]
+    paintr nsc [expr {$pxa + 0.1}] [expr {$ytp - 0.08}] [expr {$pxb - 0.1}] [expr {$ytp + 0.08}]
+    paintr metal1 [expr {$pxa + 0.05}] [expr {$ytp - 0.13}] [expr {$pxb - 0.05}] [expr {$ytp + 0.13}]
+    lappend up [list VDD [expr {$pxa + 0.25}] $ytp tie]
+    set ytn [expr {$nbot - 1.0}]
+    paintr psd 0.0 [expr {$ytn - 0.18}] $x [expr {$ytn + 0.18}]
+    paintr psc 0.1 [expr {$ytn - 0.08}] [expr {$x - 0.1}] [expr {$ytn + 0.08}]
+    paintr metal1 0.05 [expr {$ytn - 0.13}] [expr {$x - 0.05}] [expr {$ytn + 0.13}]
+    lappend dn [list VSS 0.25 $ytn tie]
+    set pup [pack $up]
+    set pdn [pack $dn]
+    drawchan $up $pup [expr {$ptop + 1.7}] 1 [expr {$ptop + 0.35}]
+    drawchan $dn $pdn [expr {$nbot - 1.7}] -1 [expr {$nbot - 0.35}]
+    set ytop [expr {$ptop + 1.7 + 0.5 * max([lindex $pup 0] - 1, 0) + 0.9}]
+    set ybot [expr {$nbot - 1.7 - 0.5 * max([lindex $pdn 0] - 1, 0)}]
+    set ytop [caprow $ytop $caps]
+    return [list $ybot $ytop]
+}
+
+array unset spiney
+lassign [ringleaf hbc_ring {0 6 1 5 2 4 3} {{XCDN 5 5 vbn VSS} {XCDP 5 5 VDD vbp}}] ringbot ringtop
+# the ring's cell starts below zero: shift its spine vias so that the core stacks it from its bottom
+set hring [expr {$ringtop - $ringbot}]
+foreach {net ys} [array get spiney] {
+    set l {}
+    foreach y $ys {lappend l [expr {$y - $ringbot}]}
+    set spiney($net) $l
+}
 array set yring [array get spiney]
 
 set leaves [list hbc_bias $hbias [array get ybias] hbc_dac $hdac [array get ydac] hbc_ring $hring [array get yring]]
@@ -528,7 +744,8 @@ foreach {leafcell h ylist} $leaves {
     load hbc_core
     select cell x$leafcell
     set dx [g [expr {[lindex $lb 0] - [lindex $bb 0]}]]
-    set dy [g [expr {$yoff + [lindex $lb 1] - [lindex $bb 1]}]]
+    set base [expr {$leafcell eq "hbc_ring" ? -$ringbot : 0.0}]
+    set dy [g [expr {$yoff + $base + [lindex $lb 1] - [lindex $bb 1]}]]
     if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
     if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
     select clear
