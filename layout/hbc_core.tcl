@@ -534,7 +534,9 @@ proc ringleaf {cell order caps} {
                     set d [make $name sg13_lv_nmos $prm]
                 }
                 lappend pair [list $spec $d]
-                if {[lindex $d 2] > [lindex $colw $ci]} {lset colw $ci [lindex $d 2]}
+                # a PMOS outline holds 0.3 um of NWell each side; the row's one NWell covers it
+                set cw [expr {$side eq "p" ? [lindex $d 2] - 0.6 : [lindex $d 2]}]
+                if {$cw > [lindex $colw $ci]} {lset colw $ci $cw}
             }
             lappend made $pair
             incr ci
@@ -580,7 +582,11 @@ proc ringleaf {cell order caps} {
             # gates: joined in Metal1 across the gap when both devices share the net
             lassign $g gp gn
             set xc [g $xc]
-            set xv [g [expr {$xc + 0.7}]]
+            # the gate's via sits 0.5 um right of the column's source contacts
+            if {$gp ne ""} {set gs $gp} else {set gs $gn}
+            set dxs 0.255
+            if {$gs ne ""} {set dxs [expr {[lindex [dict get [lindex $gs 1] S] 0] - [lindex [dict get [lindex $gs 1] G] 0]}]}
+            set xv [g [expr {$xc + $dxs + 0.45}]]
             if {$gp ne "" && $gn ne "" && [lindex $gp 0 4] eq [lindex $gn 0 4]} {
                 lassign [dict get [lindex $gp 1] G] - ypg
                 lassign [dict get [lindex $gn 1] G] - yng
@@ -665,45 +671,48 @@ proc ringleaf {cell order caps} {
         }
     }
     # tracks over the rows: Metal2 from each terminal's via to its net's track
+    # 0.8 um pitch: the ring nodes' tracks couple less to each other and to vbp
+    set bpitch 0.8
     foreach band [list $bandp $bandn] y0 [list [expr {$YP + 0.3}] [expr {$YN - 0.3}]] dir {1 -1} {
         set pk [pack $band]
         dict for {net v} [lindex $pk 1] {
             lassign $v i a b
-            set ty [expr {$y0 + $dir * 0.5 * $i}]
+            set ty [expr {$y0 + $dir * $bpitch * $i}]
             paintr metal3 [expr {$a - 0.25}] [expr {$ty - 0.1}] [expr {$b + 0.25}] [expr {$ty + 0.1}]
             if {[info exists spinex($net)]} {via 3 $spinex($net) $ty; lappend spiney($net) $ty}
         }
         foreach t $band {
             lassign $t net tx vy
             set tx [g $tx]
-            set ty [expr {$y0 + $dir * 0.5 * [lindex [dict get [lindex $pk 1] $net] 0]}]
+            set ty [expr {$y0 + $dir * $bpitch * [lindex [dict get [lindex $pk 1] $net] 0]}]
             set y1 [expr {min($ty, $vy)}]; set y2 [expr {max($ty, $vy)}]
             # at least 0.72 um of Metal2 (minimum area)
             if {$y2 - $y1 < 0.72} {set ym [expr {($y1 + $y2) / 2.0}]; set y1 [expr {$ym - 0.36}]; set y2 [expr {$ym + 0.36}]}
             paintr metal2 [expr {$tx - 0.1}] $y1 [expr {$tx + 0.1}] $y2
             via 2 $tx $ty
         }
-        if {$dir > 0} {set ntrp [lindex $pk 0]} else {set ntrn [lindex $pk 0]}
+        if {$dir > 0} {set bandtop [expr {$y0 + $bpitch * [lindex $pk 0]}]} else {set bandbot [expr {$y0 - $bpitch * [lindex $pk 0]}]}
     }
     # wells and ties: one NWell over the PMOS row with its n-tap strip above, a p-tap strip
     # below the NMOS row; the supplies in their channels
-    set ytp [expr {$ptop + 1.0}]
+    set ytp [expr {max($ptop + 1.0, $bandtop)}]
     paintr nwell [expr {$pxa - 0.3}] $YP [expr {$pxb + 0.6}] [expr {$ytp + 0.6}]
     paintr nsd [expr {$pxa}] [expr {$ytp - 0.18}] [expr {$pxb}] [expr {$ytp + 0.18}]
     paintr nsc [expr {$pxa + 0.1}] [expr {$ytp - 0.08}] [expr {$pxb - 0.1}] [expr {$ytp + 0.08}]
     paintr metal1 [expr {$pxa + 0.05}] [expr {$ytp - 0.13}] [expr {$pxb - 0.05}] [expr {$ytp + 0.13}]
     lappend up [list VDD [expr {$pxa + 0.25}] $ytp tie]
-    set ytn [expr {$nbot - 1.0}]
+    set ytn [expr {min($nbot, $bandbot + 0.4) - 1.0}]
     paintr psd 0.0 [expr {$ytn - 0.18}] $x [expr {$ytn + 0.18}]
     paintr psc 0.1 [expr {$ytn - 0.08}] [expr {$x - 0.1}] [expr {$ytn + 0.08}]
     paintr metal1 0.05 [expr {$ytn - 0.13}] [expr {$x - 0.05}] [expr {$ytn + 0.13}]
     lappend dn [list VSS 0.25 $ytn tie]
     set pup [pack $up]
     set pdn [pack $dn]
-    drawchan $up $pup [expr {$ptop + 1.7}] 1 [expr {$ptop + 0.35}]
-    drawchan $dn $pdn [expr {$nbot - 1.7}] -1 [expr {$nbot - 0.35}]
-    set ytop [expr {$ptop + 1.7 + 0.5 * max([lindex $pup 0] - 1, 0) + 0.9}]
-    set ybot [expr {$nbot - 1.7 - 0.5 * max([lindex $pdn 0] - 1, 0)}]
+    set ynb [expr {min($nbot, $bandbot + 0.4)}]
+    drawchan $up $pup [expr {$ytp + 0.7}] 1 [expr {$ptop + 0.35}]
+    drawchan $dn $pdn [expr {$ynb - 1.7}] -1 [expr {$nbot - 0.35}]
+    set ytop [expr {$ytp + 0.7 + 0.5 * max([lindex $pup 0] - 1, 0) + 0.9}]
+    set ybot [expr {$ynb - 1.7 - 0.5 * max([lindex $pdn 0] - 1, 0)}]
     set ytop [caprow $ytop $caps]
     return [list $ybot $ytop]
 }
