@@ -555,6 +555,8 @@ proc ringleaf {cell order caps} {
         lassign $s k made
         set ci 0
         foreach pair $made {
+            # stage 0's NAND input and start pull-down columns are left out of stages 1..6
+            if {[lindex $pair 0] eq "" && [lindex $pair 1] eq ""} {incr ci; continue}
             set xc [expr {$x + [lindex $colw $ci] / 2.0}]
             set g {}
             foreach pd $pair side {p n} {
@@ -675,6 +677,14 @@ proc ringleaf {cell order caps} {
     set bpitch 0.8
     foreach band [list $bandp $bandn] y0 [list [expr {$YP + 0.3}] [expr {$YN - 0.3}]] dir {1 -1} {
         set pk [pack $band]
+        if {$dir > 0 && [dict exists [lindex $pk 1] vbp]} {
+            # vbp runs the whole row: its track goes last, one free track away from the ring's
+            lassign [dict get [lindex $pk 1] vbp] i a b
+            set n [lindex $pk 0]
+            set d [lindex $pk 1]
+            dict set d vbp [list [expr {$n + 1}] $a $b]
+            set pk [list [expr {$n + 2}] $d]
+        }
         dict for {net v} [lindex $pk 1] {
             lassign $v i a b
             set ty [expr {$y0 + $dir * $bpitch * $i}]
