@@ -33,16 +33,18 @@ build/core/hbc_core.spice: build/xschem/hbc_bias.spice build/xschem/hbc_dac.spic
 
 # The drawn core's layout, from its Magic script on the kit's device generators.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# a Python with KLayout's module (the machines' $PYTHON_EXE)
+KPYTHON := $(or $(PYTHON_EXE),python3)
 gds: build/layout/hbc_core.gds
-build/layout/hbc_core.gds: layout/hbc_core.tcl
+build/layout/hbc_core.gds: layout/hbc_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	HBC_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^hbc_core:' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+	$(KPYTHON) layout/extblock.py $@
 
 layout-png: build/layout/hbc_core.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/hbc_core_layout.png
+	$(KPYTHON) layout/plot_layout.py $< doc/hbc_core_layout.png
 
 # Python packages that the tests and plots import (requirements.txt).
 setup:
