@@ -501,7 +501,7 @@ proc ringslot {k} {
         set c2 {{} {}}
         set c4 {{} {}}
     }
-    set c3 [list [list XMPS$k 1.55 0.5 sp$k vbp VDD] [list XMNS$k 0.77 0.5 sn$k vbn VSS]]
+    set c3 [list [list XMPS$k 3.1 0.5 sp$k vbp VDD] [list XMNS$k 1.54 0.5 sn$k vbn VSS]]
     set c5 [list [list XMT1P$k 0.3 0.13 t$k N$k VDD] [list XMT1N$k 0.15 0.13 t$k N$k VSS]]
     set c6 [list [list XMT2P$k 1 0.13 $o t$k VDD] [list XMT2N$k 0.5 0.13 $o t$k VSS]]
     return [list $c1 $c2 $c3 $c4 $c5 $c6]

@@ -6,11 +6,11 @@ S {}
 E {}
 T {hbc_ring: seven current-starved stages, a NAND (en, N6) -> N0 and six inverters N0 -> N1 .. N5 -> N6.
 At rest en = 0: N0 = N2 = N4 = N6 = 1. a = N0 and b = N4 through equal two-inverter tap buffers; every
-node carries the same tap (dummies on N1, N2, N3, N5, N6). Starve devices mirror vbp (PMOS 1.55u/0.5u,
-1.55 x the DAC's vbp diode) and vbn (NMOS 0.77u/0.5u, 3.1 x the vbn diode at Itot/2): about 1.55 Itot
-a stage edge, 4 to 8 uA. Measured (trim bench, 1.2 V, 27 C): typical 122.5 MHz at code 0, 221 MHz at
-code 31, 160 MHz at code 11; ring supply 19.6 uA while running at code 11 (3.9 uA at 20% burst duty).
-Drift at the trimmed code (drift bench, worst point): typical 9.0%, slow_cold 14.1%, fast_hot 7.2%.} -500 -760 0 0 0.25 0.25 {}
+node carries the same tap (dummies on N1, N2, N3, N5, N6). Starve devices mirror vbp (PMOS 3.1u/0.5u,
+3.1 x the DAC's vbp diode) and vbn (NMOS 1.54u/0.5u, 6.2 x the vbn diode at Itot/2): about 3.1 Itot
+a stage edge, 8 to 16 uA. Twice the first cut's 1.55u and 0.77u: drawn, each ring node carries 3.4 to
+6.1 fF of wiring (extracted, layout/hbc_core.tcl) where 1 fF was estimated, and the first cut's ring ran
+at half speed (extracted f0 60.9 MHz, f31 110 MHz at typical; doc/failures.md).} -500 -760 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -500 0 0 {name=p1 lab=en}
 C {iopin.sym} -500 -530 0 0 {name=p8 lab=start}
 C {iopin.sym} -500 -470 0 0 {name=p2 lab=vbn}
@@ -20,7 +20,7 @@ C {iopin.sym} -500 -380 0 0 {name=p5 lab=b}
 C {iopin.sym} -500 -350 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -500 -320 0 0 {name=p7 lab=VSS}
 T {stage 0: starved NAND; en next to the starve device, N6 at the output as in the inverters} -160 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS0 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS0 l=0.5u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l0a lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l0b lab=vbp}
 C {lab_pin.sym} 20 -300 0 0 {name=l0c lab=VDD}
@@ -49,7 +49,7 @@ C {lab_pin.sym} -220 -30 0 0 {name=l0ff lab=start}
 C {lab_pin.sym} -180 -60 0 0 {name=l0fd lab=sn0}
 C {lab_pin.sym} -180 -30 0 0 {name=l0fb lab=VSS}
 C {lab_pin.sym} -180 0 0 0 {name=l0fs lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNS0 l=0.5u w=0.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNS0 l=0.5u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -30 0 0 {name=l0s lab=vbn}
 C {lab_pin.sym} 20 -30 0 0 {name=l0t lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l0u lab=VSS}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 140 0 0 0 {name=l0ac lab=VSS}
 T {Starve devices: L = 0.5u, narrow so that sp/sn store little charge (a 4u PMOS made f sublinear
 in the current) and the vbp/vbn gate load stays small (fast settling after a code step). Inverters: 0.6u/0.3u at 0.13u, the least gate load that
 passes the starve current; the stage delay is set by the starve current, not by them.} 200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPS1 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPS1 l=0.5u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l1a lab=VDD}
 C {lab_pin.sym} 180 -300 0 0 {name=l1b lab=vbp}
 C {lab_pin.sym} 220 -300 0 0 {name=l1c lab=VDD}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 220 -180 0 0 {name=l1h lab=N1}
 C {lab_pin.sym} 180 -150 0 0 {name=l1i lab=N0}
 C {lab_pin.sym} 220 -150 0 0 {name=l1j lab=VSS}
 C {lab_pin.sym} 220 -120 0 0 {name=l1k lab=sn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -90 0 0 {name=MNS1 l=0.5u w=0.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -90 0 0 {name=MNS1 l=0.5u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -90 0 0 {name=l1l lab=vbn}
 C {lab_pin.sym} 220 -90 0 0 {name=l1m lab=VSS}
 C {lab_pin.sym} 220 -60 0 0 {name=l1n lab=VSS}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 280 -150 0 0 {name=l1r lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 280 -90 0 0 {name=CSN1 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 280 -120 0 0 {name=l1s lab=sn1}
 C {lab_pin.sym} 280 -60 0 0 {name=l1t lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPS2 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPS2 l=0.5u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l2a lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l2b lab=vbp}
 C {lab_pin.sym} 420 -300 0 0 {name=l2c lab=VDD}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 420 -180 0 0 {name=l2h lab=N2}
 C {lab_pin.sym} 380 -150 0 0 {name=l2i lab=N1}
 C {lab_pin.sym} 420 -150 0 0 {name=l2j lab=VSS}
 C {lab_pin.sym} 420 -120 0 0 {name=l2k lab=sn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -90 0 0 {name=MNS2 l=0.5u w=0.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -90 0 0 {name=MNS2 l=0.5u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -90 0 0 {name=l2l lab=vbn}
 C {lab_pin.sym} 420 -90 0 0 {name=l2m lab=VSS}
 C {lab_pin.sym} 420 -60 0 0 {name=l2n lab=VSS}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 480 -150 0 0 {name=l2r lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 -90 0 0 {name=CSN2 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 480 -120 0 0 {name=l2s lab=sn2}
 C {lab_pin.sym} 480 -60 0 0 {name=l2t lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MPS3 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MPS3 l=0.5u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l3a lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l3b lab=vbp}
 C {lab_pin.sym} 620 -300 0 0 {name=l3c lab=VDD}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 620 -180 0 0 {name=l3h lab=N3}
 C {lab_pin.sym} 580 -150 0 0 {name=l3i lab=N2}
 C {lab_pin.sym} 620 -150 0 0 {name=l3j lab=VSS}
 C {lab_pin.sym} 620 -120 0 0 {name=l3k lab=sn3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -90 0 0 {name=MNS3 l=0.5u w=0.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -90 0 0 {name=MNS3 l=0.5u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -90 0 0 {name=l3l lab=vbn}
 C {lab_pin.sym} 620 -90 0 0 {name=l3m lab=VSS}
 C {lab_pin.sym} 620 -60 0 0 {name=l3n lab=VSS}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 680 -150 0 0 {name=l3r lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 680 -90 0 0 {name=CSN3 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 680 -120 0 0 {name=l3s lab=sn3}
 C {lab_pin.sym} 680 -60 0 0 {name=l3t lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPS4 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPS4 l=0.5u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l4a lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l4b lab=vbp}
 C {lab_pin.sym} 820 -300 0 0 {name=l4c lab=VDD}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 820 -180 0 0 {name=l4h lab=N4}
 C {lab_pin.sym} 780 -150 0 0 {name=l4i lab=N3}
 C {lab_pin.sym} 820 -150 0 0 {name=l4j lab=VSS}
 C {lab_pin.sym} 820 -120 0 0 {name=l4k lab=sn4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -90 0 0 {name=MNS4 l=0.5u w=0.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -90 0 0 {name=MNS4 l=0.5u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -90 0 0 {name=l4l lab=vbn}
 C {lab_pin.sym} 820 -90 0 0 {name=l4m lab=VSS}
 C {lab_pin.sym} 820 -60 0 0 {name=l4n lab=VSS}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 880 -150 0 0 {name=l4r lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 880 -90 0 0 {name=CSN4 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 880 -120 0 0 {name=l4s lab=sn4}
 C {lab_pin.sym} 880 -60 0 0 {name=l4t lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPS5 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MPS5 l=0.5u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l5a lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l5b lab=vbp}
 C {lab_pin.sym} 1020 -300 0 0 {name=l5c lab=VDD}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1020 -180 0 0 {name=l5h lab=N5}
 C {lab_pin.sym} 980 -150 0 0 {name=l5i lab=N4}
 C {lab_pin.sym} 1020 -150 0 0 {name=l5j lab=VSS}
 C {lab_pin.sym} 1020 -120 0 0 {name=l5k lab=sn5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -90 0 0 {name=MNS5 l=0.5u w=0.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -90 0 0 {name=MNS5 l=0.5u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -90 0 0 {name=l5l lab=vbn}
 C {lab_pin.sym} 1020 -90 0 0 {name=l5m lab=VSS}
 C {lab_pin.sym} 1020 -60 0 0 {name=l5n lab=VSS}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1080 -150 0 0 {name=l5r lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1080 -90 0 0 {name=CSN5 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 1080 -120 0 0 {name=l5s lab=sn5}
 C {lab_pin.sym} 1080 -60 0 0 {name=l5t lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPS6 l=0.5u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPS6 l=0.5u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l6a lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l6b lab=vbp}
 C {lab_pin.sym} 1220 -300 0 0 {name=l6c lab=VDD}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1220 -180 0 0 {name=l6h lab=N6}
 C {lab_pin.sym} 1180 -150 0 0 {name=l6i lab=N5}
 C {lab_pin.sym} 1220 -150 0 0 {name=l6j lab=VSS}
 C {lab_pin.sym} 1220 -120 0 0 {name=l6k lab=sn6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -90 0 0 {name=MNS6 l=0.5u w=0.77u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -90 0 0 {name=MNS6 l=0.5u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -90 0 0 {name=l6l lab=vbn}
 C {lab_pin.sym} 1220 -90 0 0 {name=l6m lab=VSS}
 C {lab_pin.sym} 1220 -60 0 0 {name=l6n lab=VSS}

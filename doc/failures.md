@@ -52,6 +52,20 @@ estimated wire loads; no layout exists yet.
   ring (about 2.2 times the current and capacitance of every stage, and the DAC with it) would
   bring down; and 25 um caps make vbp about five times slower (28 kohm with about 1.2 pF), so
   trim_steps' 16 ns settle and the start-up time would grow. The row stays a stretch miss.
+- **Drawn ring at half speed (issue 6, the drawn core).** Cause: the ring's nodes were sized for
+  1 fF of estimated wire each; drawn (layout/hbc_core.tcl), they carry 3.4 to 6.1 fF of wiring
+  (extracted, typical), most of it coupling between ring nodes running side by side and to the
+  a and b lines, so the extracted ring ran at 60.9 MHz at code 0 and 110 MHz at code 31 (no code
+  reached 160 MHz). A first drawing in the generic device rows carried 17 to 38 fF a node (about
+  23 MHz); the ring was then drawn as a PMOS row over an NMOS row with gates met in Metal1 and
+  drains in Metal2, which gave the figures above. On the joined schematic with a fixed load on each
+  ring node (f0 / f31, MHz): 1 fF 116 / 212, 2 fF 92 / 168, 3.5 fF 70 / 128, 5 fF 57 / 104.
+  Fix: starve devices twice as wide (PMOS 3.1u/0.5u, NMOS 1.54u/0.5u), so each stage carries twice
+  the current at the same vbp and vbn: extracted, typical, trim bench 126.3 MHz at code 0 and
+  216.4 MHz at code 31, code 11 at 160.85 MHz (`signoff sim signoff/hawburstclock.toml trim
+  --corner typical`, after the change).
+- **rppd without EXTBlock in Magic's GDS.** Cause: Magic writes the rppd without the EXTBlock
+  layer, so LVS found no resistor there. Fix: layout/extblock.py adds it to the GDS (Makefile).
 - **ngspice control language.** A vector made with `let` after an analysis is not found once the
   next analysis makes a new plot: the search state lives in the const plot. `$&vec[i]` does not
   expand: copy the element to a scalar first. After `noise` the current plot is the integral:
