@@ -4,8 +4,8 @@
 * hbc_dac, hbc_ring, hbc_phase.
 *  - A transient of the core measures the period T; td = T / 14.
 *  - Own noise of a stage: bench copies of a ring stage's pull-down path (NMOS inverter 0.3u/0.13u
-*    on, NMOS starve 0.77u/0.5u) and pull-up path (PMOS inverter 0.6u/0.13u on, PMOS starve
-*    1.55u/0.5u), their gates on noiseless copies of the operating vbn and vbp, the output held
+*    on, NMOS starve 1.54u/0.5u) and pull-up path (PMOS inverter 0.6u/0.13u on, PMOS starve
+*    3.1u/0.5u), their gates on noiseless copies of the operating vbn and vbp, the output held
 *    at VDD/2; .noise gives the current noise S_i(f) of each. A transition moves C dV = I td,
 *    so sigma_td^2 = (1 / I^2) integral S_i(f) (sin(pi f td) / (pi f))^2 df; the 7 falling and
 *    7 rising transitions of a period are independent.
@@ -40,10 +40,10 @@ xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 vgn gn 0 dc 0.45 ac 1
 vgp gp 0 dc 0.6 ac 1
 vmid mid 0 dc {vdd/2}
-xcn_s cn_x gn 0 0 sg13_lv_nmos w=0.77u l=0.5u ng=1 m=1
+xcn_s cn_x gn 0 0 sg13_lv_nmos w=1.54u l=0.5u ng=1 m=1
 xcn_i cn_o VDD cn_x 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 vamn mid cn_o dc 0
-xcp_s cp_x gp VDD VDD sg13_lv_pmos w=1.55u l=0.5u ng=1 m=1
+xcp_s cp_x gp VDD VDD sg13_lv_pmos w=3.1u l=0.5u ng=1 m=1
 xcp_i cp_o 0 cp_x VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 vamp cp_o mid dc 0
 hn hn_o 0 vamn 1

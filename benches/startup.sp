@@ -5,9 +5,9 @@
 *                   of its final value (0 if it is within 2% by the end of the ramp)
 *   ibias_ua        that current at the end: (24 + 16) x the current of a bench copy of one DAC
 *                   unit (0.5u/20u, gate on nbias): the DAC output current at code 16 without
-*                   the VDD-proportional share Ivdd (the ring's starve devices carry 1.55 x it)
+*                   the VDD-proportional share Ivdd (the ring's starve devices carry 3.1 x it)
 *   final_match_pct 100 * |I_total(end) / I_total(operating point) - 1|, I_total the current of
-*                   a bench copy of a ring PMOS starve device (1.55u/0.5u, gate on vbp, Ivdd in)
+*                   a bench copy of a ring PMOS starve device (3.1u/0.5u, gate on vbp, Ivdd in)
 *   st_mv           the start-up node at the end (the start-up device is off when this is low)
 * The copies only load nbias and vbp with their gates (0.14 pF beside about 9 pF on nbias).
 * Schematic of hbc_bias, hbc_dac, hbc_ring, hbc_phase.
@@ -38,7 +38,7 @@ xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 * measuring copies, drains to VDD / VSS through zero-volt ammeters
 xrepn repn_d xdut.nbias 0 0 sg13_lv_nmos w=0.5u l=20u ng=1 m=1
 vrepn VDD repn_d dc 0
-xrepp repp_d xdut.vbp VDD VDD sg13_lv_pmos w=1.55u l=0.5u ng=1 m=1
+xrepp repp_d xdut.vbp VDD VDD sg13_lv_pmos w=3.1u l=0.5u ng=1 m=1
 vrepp repp_d 0 dc 0
 .save i(vrepn) i(vrepp) v(xdut.xbias.st) v(VDD)
 
