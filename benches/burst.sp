@@ -8,6 +8,8 @@ hawburstclock burst: trim in tester mode at 1.2 V and 27 C, then three strobes 1
 * prints the figures of each burst; the average supply current over one whole strobe period
 * (second strobe to third) is measured here.
 .include benches/top_fixture.inc
+* The latency's inner nets, for its parts (printed, gating nothing).
+.save v(xdut.start_n) v(xdut.en) v(xdut.a)
 
 .control
 set tcorner = $temp
@@ -31,6 +33,38 @@ if iavg >= 0
 end
 let iavg_ua = -iavg * 1e6
 print iavg_ua
+* ---- The latency's parts for the first strobe (2.5 us), printed and gating nothing: from the
+* strobe's half-supply crossing at the pin to start_n's fall, en's rise, a's fall and ph1's rise
+* (half-supply crossings, cumulative), and the strobe's fall time at the pin (90 to 10%).
+let vhalf = vcorner / 2
+let v90 = 0.9 * vcorner
+let v10 = 0.1 * vcorner
+let t_str = -1
+let t_stn = -1
+let t_en = -1
+let t_a = -1
+let t_ph1 = -1
+let t_fall = -1
+meas tran t_str when v(strobe)=$&vhalf fall=1 td=2.4u
+meas tran t_stn when v(xdut.start_n)=$&vhalf fall=1 td=2.4u
+meas tran t_en when v(xdut.en)=$&vhalf rise=1 td=2.4u
+meas tran t_a when v(xdut.a)=$&vhalf fall=1 td=2.4u
+meas tran t_ph1 when v(ph1)=$&vhalf rise=1 td=2.4u
+meas tran t_fall trig v(strobe) val=$&v90 fall=1 td=2.4u targ v(strobe) val=$&v10 fall=1 td=2.4u
+if t_str < 2.4e-6 | t_stn < t_str | t_en < t_stn | t_a < t_en | t_ph1 < t_a | t_ph1 > 2.6e-6 | t_fall <= 0
+  echo Error: a part of the first strobe's latency was not measured
+  quit
+end
+let lat_start_ns = (t_stn - t_str) * 1e9
+let lat_en_ns = (t_en - t_str) * 1e9
+let lat_a_ns = (t_a - t_str) * 1e9
+let lat_ph1_ns = (t_ph1 - t_str) * 1e9
+let strobe_fall_ns = t_fall * 1e9
+print lat_start_ns
+print lat_en_ns
+print lat_a_ns
+print lat_ph1_ns
+print strobe_fall_ns
 let code = trim_code
 print code
 set wr_singlescale
