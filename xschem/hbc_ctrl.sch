@@ -64,12 +64,12 @@ C {lab_pin.sym} 280 200 0 0 {name=l22 lab=run_n}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 320 200 0 0 {name=l24 lab=VSS}
 T {pair to MP3} 340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -320 0 0 {name=MP4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -320 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -350 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 580 -320 0 0 {name=l26 lab=start_n}
 C {lab_pin.sym} 620 -290 0 0 {name=l27 lab=en}
 C {lab_pin.sym} 620 -320 0 0 {name=l28 lab=VDD}
-T {en = NAND3: start edge, start_n falls -> en rises (<= 100 ps); wide p} 640 -380 0 0 0.2 0.2 {}
+T {en = NAND3: start edge, start_n falls -> en rises; 2u (1.0u gave 90 ps at slow_cold and a slower en slope into ring stage 0; 2u: 69 ps, and the latency 21 ps less)} 640 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MP5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 580 -160 0 0 {name=l30 lab=run_n}

@@ -168,7 +168,7 @@ C {lab_pin.sym} 720 100 0 0 {name=l248 lab=VSS}
 T {output stage: twin of M21/M22} 680 150 0 0 0.2 0.2 {}
 
 T {cclk: two inverters off a, ahead of the decode; rises when a rises} -200 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M51 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l301 lab=a}
 C {lab_pin.sym} 20 370 0 0 {name=l302 lab=VDD}
 C {lab_pin.sym} 20 430 0 0 {name=l303 lab=ca}
@@ -178,7 +178,7 @@ C {lab_pin.sym} -20 500 0 0 {name=l305 lab=a}
 C {lab_pin.sym} 20 470 0 0 {name=l306 lab=ca}
 C {lab_pin.sym} 20 530 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l308 lab=VSS}
-T {cclk stage 1: N as wide as P, skewed for ca(fall) on a(rise); about 2 fF more on a} -20 550 0 0 0.2 0.2 {}
+T {cclk stage 1: skewed for ca(fall) on a(rise), N 0.6u; ca's rise (on a's fall, the latency edge) is not timed, so P is 0.3u to keep the tap a light; about 1.5 fF more on a} -20 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 400 0 0 {name=M53 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 130 400 0 0 {name=l309 lab=ca}
 C {lab_pin.sym} 170 370 0 0 {name=l310 lab=VDD}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 170 500 0 0 {name=l316 lab=VSS}
 T {cclk stage 2: P 3x N for cclk(rise), the counter's clock edge; 80 fF: 118 ps rise at typical} 130 550 0 0 0.2 0.2 {}
 
 T {dummy on b: twin of the cclk buffer, so that a and b load the ring alike} 380 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=l317 lab=b}
 C {lab_pin.sym} 420 370 0 0 {name=l318 lab=VDD}
 C {lab_pin.sym} 420 430 0 0 {name=l319 lab=cb}

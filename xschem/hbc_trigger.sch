@@ -188,18 +188,18 @@ C {lab_pin.sym} 2080 0 0 0 {name=l110 lab=k}
 C {lab_pin.sym} 2120 30 0 0 {name=l111 lab=start_n}
 C {lab_pin.sym} 2120 0 0 0 {name=l112 lab=VDD}
 T {parallel with MP15} 2140 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MN13 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MN13 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l113 lab=start_n}
 C {lab_pin.sym} 1780 200 0 0 {name=l114 lab=sb}
 C {lab_pin.sym} 1820 230 0 0 {name=l115 lab=nc1}
 C {lab_pin.sym} 1820 200 0 0 {name=l116 lab=VSS}
-T {start edge: sb, the late input, next to the output; wide (start_n fall <= 150 ps)} 1840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=MN14 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start edge: sb, the late input, next to the output; 2.4u: start_n falls 113 ps after sb at slow_cold (1.6u: 129 ps; net of the wider gate's load on sb, en rises 13 ps sooner)} 1840 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=MN14 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 0 {name=l117 lab=nc1}
 C {lab_pin.sym} 1780 360 0 0 {name=l118 lab=armed}
 C {lab_pin.sym} 1820 390 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 1820 360 0 0 {name=l120 lab=VSS}
-T {armed, static at the edge: nc1 already low} 1840 410 0 0 0.2 0.2 {}
+T {armed, static at the edge: nc1 already low; as wide as MN13} 1840 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MN15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l121 lab=start_n}
 C {lab_pin.sym} 2080 200 0 0 {name=l122 lab=start}
@@ -212,18 +212,18 @@ C {lab_pin.sym} 2080 360 0 0 {name=l126 lab=k}
 C {lab_pin.sym} 2120 390 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2120 360 0 0 {name=l128 lab=VSS}
 T {series: released by run or init} 2140 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l130 lab=start_n}
 C {lab_pin.sym} 2420 30 0 0 {name=l131 lab=start}
 C {lab_pin.sym} 2420 0 0 0 {name=l132 lab=VDD}
-T {start = !start_n: one gate to the hold, faster than armed's two-gate clear} 2440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MN17 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start = !start_n: one gate to the hold, faster than armed's two-gate clear; 2u, as start drives the ring's start pull-down (XMNF0, 1u) and must rise with en (0.3u: start rose 100 ps after en at slow_cold and stage 0's first fall waited on it, 96 ps of latency)} 2440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MN17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 0 {name=l133 lab=start}
 C {lab_pin.sym} 2380 200 0 0 {name=l134 lab=start_n}
 C {lab_pin.sym} 2420 230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 2420 200 0 0 {name=l136 lab=VSS}
-T {pair to MP17} 2440 250 0 0 0.2 0.2 {}
+T {pair to MP17: 0.5u, start falls soon after run rises, well before stage 0 falls again} 2440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l137 lab=sb}
 C {lab_pin.sym} 0 730 0 0 {name=l138 lab=VSS}
