@@ -222,6 +222,26 @@ proc pack {terms} {
     set spans [lsort -real -index 1 $spans]
     set ends {}
     set res [dict create]
+    # nbias, where a channel holds it, takes the track next to the row and VSS the one beyond it
+    # as a shield, so that no code line runs beside it: a code line's coupling kicks nbias (about
+    # 10 pF, tau about 1 us) at every code step (doc/failures.md).
+    set i [lsearch -index 0 $spans nbias]
+    if {$i >= 0} {
+        lassign [lindex $spans $i] - na nb
+        set spans [lreplace $spans $i $i]
+        set va [expr {[info exists spinex(VSS)] ? $spinex(VSS) : $na}]
+        set vb $nb
+        set j [lsearch -index 0 $spans VSS]
+        if {$j >= 0} {
+            lassign [lindex $spans $j] - ja jb
+            set va [expr {min($va, $ja)}]
+            set vb [expr {max($vb, $jb)}]
+            set spans [lreplace $spans $j $j]
+        }
+        dict set res nbias [list 0 $na $nb]
+        dict set res VSS [list 1 $va $vb]
+        set ends {1e9 1e9}
+    }
     foreach s $spans {
         lassign $s net a b
         set i 0
