@@ -64,6 +64,12 @@ estimated wire loads; no layout exists yet.
   the current at the same vbp and vbn: extracted, typical, trim bench 126.3 MHz at code 0 and
   216.4 MHz at code 31, code 11 at 160.85 MHz (`signoff sim signoff/hawburstclock.toml trim
   --corner typical`, after the change).
+- **A code line beside nbias in the drawn DAC.** Cause: the layout script packs each row's
+  channel tracks by where their spans start, which put code4's Metal3 track next to nbias's along
+  every DAC row: 193 fF between them (extracted). A code step kicks nbias (about 10 pF, tau about
+  1 us) and the unit currents with it, so trim_steps read step ratios from -1.6 to 10.3 at typical
+  (the 15-to-16 step and the ten after it). Fix: nbias takes the track next to the row and VSS
+  the next one as a shield; code4 to nbias is now 0.87 fF (`signoff extract signoff/core.toml`).
 - **rppd without EXTBlock in Magic's GDS.** Cause: Magic writes the rppd without the EXTBlock
   layer, so LVS found no resistor there. Fix: layout/extblock.py adds it to the GDS (Makefile).
 - **ngspice control language.** A vector made with `let` after an analysis is not found once the
@@ -72,6 +78,27 @@ estimated wire loads; no layout exists yet.
   `setplot previous` reaches the spectrum.
 
 ## hbc_trigger, hbc_ctrl, hbc_dff, hbc_counter
+
+- **Strobe-to-ph1 latency at slow_cold, 1.92 ns against 1.5 (issue 6, item 2).** Attempts, each
+  at slow_cold (ss, 1.08 V, -40 C), schematic; "fixture" is a development deck of trigger, ctrl,
+  core, phase and counter with the burst bench's strobe source, which matched the burst bench to
+  the picosecond, at code 19 unless noted:
+  1. A start pull-down beside ring stage 0's starve device (on only while start is set): 1.355 ns
+     (burst bench). start still rose about 100 ps after en, so the first fall waited on it.
+  2. The trigger's start inverter 0.3u/0.2u to 2u/0.5u: 1.260 (fixture, code 16). Taken.
+  3. en's start_n pull-up in hbc_ctrl 1u to 2u: 1.239 (fixture). Taken.
+  4. The phase block's cclk first-stage PMOS (and its dummy twin) 0.6u to 0.3u, a lighter tap a:
+     1.236 with the two devices above at 3u, which slowed start_n; kept at 2u, the 0.3u kept.
+  5. Harder driver skew (ph1 and ph2 drivers' last stage 12u, the one before 6u): 1.226, but ph1
+     about 60 ps wider (duty +0.8%). Not taken. The decode NAND's P at 0.2u: 1.230, but ph2 70 ps
+     wider. Not taken.
+  6. The trigger's AOI22 start pull-down 1.6u to 2.4u: 1.222 (fixture and burst bench). Taken.
+  Result (burst bench, schematic): 1.222 ns at slow_cold, 0.638 typical, 0.407 fast_hot; the
+  burst_close rows the same. Two resizes tried on the way (the decode NANDs at 1.6u to 1.8u, and
+  two fingers on the wide devices) stopped ngspice with 'timestep too small' on vdd at the
+  strobe's fall in the old trap fixture, and were not judged.
+- **Start inverter too small.** Cause: its 0.3u PMOS drove the ring's start pull-down, the hold
+  devices and 3 fF of wire, so start rose after en and the ring's first fall waited. Fix: 2u/0.5u.
 
 - **Flop too slow.** Cause: every transmission gate was gated by the buffered clock pair, so the
   slave opened two inverters after clk: 195 ps clk-to-q at typical. Fix: the slave gate and
