@@ -70,6 +70,16 @@ estimated wire loads; no layout exists yet.
   1 us) and the unit currents with it, so trim_steps read step ratios from -1.6 to 10.3 at typical
   (the 15-to-16 step and the ten after it). Fix: nbias takes the track next to the row and VSS
   the next one as a shield; code4 to nbias is now 0.87 fF (`signoff extract signoff/core.toml`).
+- **Code steps settle over about 100 ns in the drawn core.** Cause: with the core extracted, vbp
+  carries about 310 fF of wiring more than estimated and the ring's starve gates twice the
+  capacitance, and a code step that switches many bits kicks vbp and vbn through the switches
+  and code lines: from code 15 to 16 the period rose 6% and came back over about 100 ns (typical,
+  extracted, build/exp_settle). trim_steps' one transient with 16 ns after each step then read
+  -0.36 and 2.24 at 15 to 16 and 16 to 17, 0.42 and 1.45 at 23 to 24. Fix (bench): each code from
+  its own operating point, the ring enabled at 2 ns and 4 periods measured from its second rise:
+  0.889 to 1.126 at typical, monotone (`signoff sim signoff/hawburstclock.toml trim_steps
+  --corner typical --samples 0`, extracted). The code is static in use; the kick matters only to
+  a bench that steps it.
 - **rppd without EXTBlock in Magic's GDS.** Cause: Magic writes the rppd without the EXTBlock
   layer, so LVS found no resistor there. Fix: layout/extblock.py adds it to the GDS (Makefile).
 - **ngspice control language.** A vector made with `let` after an analysis is not found once the
