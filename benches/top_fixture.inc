@@ -3,11 +3,13 @@
 .include spice/hawburstclock.spice
 
 * The whole circuit is about 800 transistors and idles most of a strobe period, so its
-* transients let the step grow to 1 ns where nothing moves (tran ... 0 1n) and hold it small on
-* the edges by the truncation error: reltol 1e-3 with trtol 1 (7 times stricter than SPICE's
-* default) put the ring's period over 20 cycles within 0.3% of a gear run; the stops with
-* 'timestep too small' that remained came from the supply's elements (below, doc/failures.md).
-.options reltol=1e-3 method=trap trtol=1
+* transients let the step grow to 1 ns where nothing moves (tran ... 0 1n). The integration is
+* the configuration's (gear, reltol 1e-4), chosen by runs at the crossings (doc/crossings.md):
+* the supply node vdd is stiff (1.4 ohm against the IP's supply capacitance, a time constant of
+* picoseconds beside steps of tens), and the trapezoidal rule, which does not damp such a node,
+* rang on it from step to step after a strobe edge until ngspice stopped with 'timestep too
+* small' at every corner tried outside the three of CI (design review R15, doc/failures.md).
+* This fixture has no .options line of its own: a deck's line would override the configuration.
 
 * ---- Supply: the corner's {vdd} through 1.4 ohm of the kit's metal wiring resistance
 * (Rparasitic, which follows the corner), standing for the chip's supply grid. A 1.4 ohm rsil

@@ -5,8 +5,11 @@
 *   set trim_tstep = 50p     transient step
 *   set trim_from  = 14n     start of the measured window, after the ring's enable edge
 *   set trim_vhigh = 1.2     high level of the code sources; crossings are at trim_vhigh/2
+* and may set
+*   set trim_tran = "0 1n uic"  more arguments of each tran (tstart, tmax, uic); default none
 * and names its code sources vcode4 .. vcode0 (dc 0 or trim_vhigh). Each transient starts from
-* the deck's operating point (ring at rest) and the deck's enable edge. The period is the time
+* the deck's operating point (ring at rest), or from a power-up with uic in trim_tran, and the
+* deck's enable edge. The period is the time
 * from the 1st to the 5th rising half-supply crossing after trim_from, over 4.
 * Search: 5 steps set the bits from the MSB down (keep a bit while f <= 160 MHz), then the
 * neighbour (code + 1) is checked and the code nearer 160 MHz kept. Codes measured once only.
@@ -14,6 +17,9 @@
 * trim_fc[c] holds each measured code's MHz (0 where not measured). Its names all begin with
 * trim_; it leaves const as the current plot. Typical cost: 6 transients.
 * A failed measure prints "Error: ..." and stops ngspice.
+if $?trim_tran = 0
+  set trim_tran = ""
+end
 setplot const
 let trim_fc = vector(32) * 0
 let trim_code = 0
@@ -51,7 +57,7 @@ while trim_step < 7
     alter vcode2 dc = $&trim_v2
     alter vcode3 dc = $&trim_v3
     alter vcode4 dc = $&trim_v4
-    tran $trim_tstep $trim_tstop
+    tran $trim_tstep $trim_tstop $trim_tran
     let trim_tm = -1
     meas tran trim_tm trig v($trim_node) val=$&const.trim_vh td=$trim_from rise=1 targ v($trim_node) val=$&const.trim_vh td=$trim_from rise=5
     if trim_tm <= 0
