@@ -3,13 +3,15 @@
 #   make burst      the main job: a burst at the typical corner, with its plot
 #   make test       the project's own tests (measurement code, planted faults)
 #   make signoff    signoff run on every configuration in signoff/
+#   make crossings  outside CI: each block's shortest bench at the crossings (sweeps/crossings.toml)
+#   make mismatch   outside CI: the burst on 8 fixed-seed mismatch samples at slow_cold
 SHELL := /bin/bash
 PYTHON ?= python3
 SCH := $(wildcard xschem/*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists burst test signoff clean
+.PHONY: all setup netlists burst test signoff crossings mismatch clean
 
 all: netlists
 
@@ -42,6 +44,17 @@ test: setup netlists
 # signoff run on every configuration in signoff/ (the limits files are included by them).
 signoff: netlists
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# Outside CI (hours, three runs at once): the results, failures too, go in doc/crossings.md
+# with the commit that made them; the table is $(SWEEP_OUT)/<name>/spec/table.md.
+SWEEP_OUT ?= build
+crossings: netlists
+	@mkdir -p $(SWEEP_OUT) && echo "commit $$(git describe --always --dirty --abbrev=7)" | tee $(SWEEP_OUT)/crossings.commit
+	signoff run sweeps/crossings.toml -j 3 --out $(SWEEP_OUT)/crossings
+
+mismatch: netlists
+	@mkdir -p $(SWEEP_OUT) && echo "commit $$(git describe --always --dirty --abbrev=7)" | tee $(SWEEP_OUT)/mismatch.commit
+	signoff run sweeps/mismatch.toml -j 3 --out $(SWEEP_OUT)/mismatch
 
 clean:
 	rm -rf build

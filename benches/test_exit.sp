@@ -1,27 +1,34 @@
-hawburstclock test_exit: leaving tester mode at six points across one ring period
+hawburstclock test_exit: leaving tester mode where the counter passes its hold state
 * The whole circuit on transistors (benches/top_fixture.inc) at the corner, code 16 (mid code;
 * the timing of the test latch is relative to the ring, whatever its code), from power-up
-* (benches/power_up.inc: init held to 2 us). A first transient finds the ring period in tester
-* mode. Then one transient enters tester mode six times, each from rest: test rises, the ring
-* starts, and test falls 1.5 to 2.3 periods later, at six points spread over one ring period.
-* The test latch lets test through only at rest or in the ph2 window, so the ring runs on to
-* the counter's hold state and stops with whole pulses: every run gives a multiple of 32 pulses
-* on each phase, all of full width, and nothing after the stop. The next entry comes 32 periods
-* and 30 ns after the exit, so a restart would show as pulses in that run.
+* (benches/power_up.inc: init held to 2 us). The test latch matters only when test_n changes
+* while the counter passes its hold state, between the 32nd and the 33rd rise of a after test
+* rises (design review R10): before and after it, run = 1 holds en whatever test_n does.
+*   1. A first transient enters tester mode from rest and finds the ring period and the time
+*      d32 from test's rise to the 32nd rise of a (the counter's return to its hold state).
+*   2. One transient enters tester mode six times, each from rest, and leaves it at d32 plus
+*      -0.5, -0.3, -0.1, +0.1, +0.3 and +0.5 periods. The latch passes test only at rest or in
+*      the ph2 window, so the ring stops at the counter's hold state after 32 or 64 cycles with
+*      whole pulses: every run gives a multiple of 32 pulses on each phase, all of full width,
+*      and nothing after the stop. The next entry (and the end of the record) comes 32.5
+*      periods and 40 ns after the exit, past the 64th cycle's drain, so a restart would show.
 * benches/burst_measure.py --tester --runs 6 judges each run (edges_mod32, width_ratio,
 * after_stop_frac) and fails unless the record holds six runs.
 * (reset puts the sources back to the deck's values, so the code is set after each reset.)
 .include benches/top_fixture.inc
+* a, the counter's clock ahead of its buffer, for the first transient's 32nd rise
+.save v(xdut.a)
 
 .control
 .include benches/power_up.inc
 setplot const
 let period = 0
-* ---- The ring period in tester mode at this corner.
+let d32 = 0
+* ---- 1. The ring period in tester mode at this corner, and the 32nd rise of a after test rises.
 alterparam ttest_on = 2.5u
 reset
 alter vcode4 dc = 1.2
-tran 100p 2.56u 0 1n uic
+tran 100p 2.85u 0 1n uic
 let vhalf = vcorner / 2
 let tper = -1
 meas tran tper trig v(ph1) val=$&vhalf rise=2 targ v(ph1) val=$&vhalf rise=6
@@ -29,19 +36,26 @@ if tper <= 0
   echo Error: no ring period in tester mode
   quit
 end
+let ta32 = -1
+meas tran ta32 when v(xdut.a)=$&vhalf rise=32 td=2.5u
+if ta32 <= 2.5e-6
+  echo Error: no 32nd rise of a after test rises
+  quit
+end
 let const.period = tper / 4
-print const.period
-* ---- Six entries into tester mode in one transient. test's PWL (0 or 1.2 V, 100 ps edges):
-* from (0, 0), four corners an entry: rise at ton, fall at toff = ton + (1.5 + share) periods.
+let const.d32 = ta32 - 2.5e-6
+print const.period const.d32
+* ---- 2. Six entries into tester mode in one transient. test's PWL (0 or 1.2 V, 100 ps edges):
+* from (0, 0), four corners an entry: rise at ton, fall at toff = ton + d32 + (k/5 - 0.5) periods.
 setplot const
-let share = vector(6) / 6
+let share = vector(6) / 5 - 0.5
 let pwt = vector(50) * 0
 let ton = 2.5e-6
 let toff = 0
 let b = 0
 let k = 0
 while k < 6
-  let toff = ton + (1.5 + share[k]) * period
+  let toff = ton + d32 + share[k] * period
   let b = 2 + 8 * k
   let pwt[b] = ton
   let pwt[b + 2] = ton + 100e-12
@@ -49,7 +63,7 @@ while k < 6
   let pwt[b + 4] = toff
   let pwt[b + 5] = 1.2
   let pwt[b + 6] = toff + 100e-12
-  let ton = toff + 32 * period + 30e-9
+  let ton = toff + 32.5 * period + 40e-9
   let k = k + 1
 end
 let tstop = ton
