@@ -4,12 +4,11 @@
 
 * The whole circuit is about 800 transistors and idles most of a strobe period, so its
 * transients let the step grow to 1 ns where nothing moves (tran ... 0 1n). The integration is
-* the configuration's (gear, reltol 1e-4), chosen by runs at the crossings (doc/crossings.md):
-* the supply node vdd is stiff (1.4 ohm against the IP's supply capacitance, a time constant of
-* picoseconds beside steps of tens), and the trapezoidal rule, which does not damp such a node,
-* rang on it from step to step after a strobe edge until ngspice stopped with 'timestep too
-* small' at every corner tried outside the three of CI (design review R15, doc/failures.md).
-* This fixture has no .options line of its own: a deck's line would override the configuration.
+* the configuration's (gear, reltol 1e-4), chosen by runs at the crossings (doc/crossings.md).
+* The trapezoidal rule with trtol 1 at reltol 1e-3, which this fixture once set, ran at the
+* three CI corners only: at three of four crossings tried ngspice stopped with 'timestep too
+* small' on vdd after a strobe edge (design review R15, doc/failures.md). This fixture has no .options line:
+* a deck's own line would override the configuration's.
 
 * ---- Supply: the corner's {vdd} through 1.4 ohm of the kit's metal wiring resistance
 * (Rparasitic, which follows the corner), standing for the chip's supply grid. A 1.4 ohm rsil
