@@ -215,6 +215,16 @@ def test_tester_runs_restart_shows_in_its_own_run(tmp_path, capsys):
     assert found["edges_mod32"] == [0, 0, 31, 31, 0, 0]
 
 
+@pytest.mark.parametrize("counts", [[32, 64, 64, 32], [64, 32, 32, 64]])
+def test_tester_runs_of_one_or_two_bursts(tmp_path, capsys, counts):
+    """Leaving tester mode around the hold cycle (R10) stops the ring after 32 or 64 cycles,
+    in either order: both are whole, and each run's own count is printed."""
+    code, found = run_main(tmp_path, capsys, ring_runs(counts, gap=500e-9), 2000e-9, "--tester", "--runs", "4")
+    assert code == 0
+    assert found["edges"] == [count for count in counts for _ in range(2)]
+    assert found["edges_mod32"] == [0] * 8
+
+
 @pytest.mark.parametrize("narrow", [0, 31])
 def test_tester_runs_runt_in_either_place(tmp_path, capsys, narrow):
     """A runt first or last in the run: the narrowest width over the median shows it."""
