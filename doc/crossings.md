@@ -110,8 +110,54 @@ where the review's held-out R10 case stopped, with the same benches and rows
 | slow_cold | 7.692 | 245.06 | 32, 32, 32, 32, 64, 64 | 0.970 to 1.003 | 1.4e-6 | 1454 | every row met |
 | fast_hot | 5.291 | 168.17 | 32, 32, 32, 32, 64, 64 | 0.957 to 1.013 | 8.5e-6 | 915 | every row met |
 
+At the crossing ss_cold (`signoff sim sweeps/crossings.toml test_exit --corner ss_cold`,
+1bf3063): period 6.815 ns, d32 217.2 ns; runs 0 to 2 ended, run 3 (exit at +0.1 period) gave
+its 32 whole pulses a phase and then ngspice **stopped** ('timestep too small' on vdd at
+4.1534 us), 3.7 ns after the ring stopped, with the step grown to 0.76 ns: the rest timer's
+flip, as in the ss_cold burst. No figures (the post step needs six runs).
+
 The exits at -0.5, -0.3, -0.1 and +0.1 periods from the 32nd rise of a stop the ring at that
 hold state (32 pulses); at +0.3 and +0.5 the counter has left it and the ring runs on to the
 next (64): the six points straddle the hold cycle, and every pulse is whole.
 
-MISMATCH
+## Mismatch: the burst on fixed-seed samples at slow_cold
+
+`signoff sim sweeps/mismatch.toml burst --samples 2 -j 2` (1bf3063, 17 minutes a run): two of
+the eight samples; the other six were not run (time).
+
+| sample | code | edges | width ratio | after stop | latency ns | duty % | gap ps | iavg uA | state |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 (seed 1) | 14 | | | | | | | | **stopped**: 'timestep too small' on vdd at 2.50093 us, 0.93 ns after the first strobe's fall |
+| 2 (seed 2) | 19 | 32 | 0.986 to 1.049 | 5.6e-7 | 1.330 to 1.331 | 30.1 to 31.6 | 1282 | 57.9 | every row met |
+
+Sample 1: a debug run of the same deck (build/h_benches/dbg_mm1, code 14 held) stopped at the
+same time, with the strobe at the IP's pin at 0.59 V, falling through the trigger's input
+threshold (about 0.55 VDD) in steps of 0.3 ns: the input stage switched within one step. The
+same deck with a dummy source whose corners keep the steps at 20 ps for 3.5 ns after the fall
+(build/h_benches/dbg_mm1_brk) ran through the edge: start_n fell, en rose, and ph1 rose at
+about 2.5025 us. Mend (benches/top_fixture.inc): the strobe's source holds corners every 20 ps,
+all at 0 V, for 3 ns after each fall, so the steps stay small where the trigger switches. With
+it, the burst at CI's slow_cold ran through with every row met (`signoff sim
+build/h_benches/ci_corners.toml burst --corner slow_cold`, 18 minutes: code 20, 32 edges,
+widths 0.986 to 1.052, latency 1.348 to 1.349 ns, duty 29.5 to 30.9%, gap 1347 ps, 57.9 uA).
+The rerun of samples 1 and 2 with it (`signoff sim sweeps/mismatch.toml burst --samples 2 -j 2`,
+build/h_benches/mm_2_brk, 19 minutes a run) ran through with every row met: 32 edges in every
+burst, widths 0.986 to 1.053, latency 1.328 to 1.375 ns, duty 28.6 to 31.6%, gaps 1283 to
+1407 ps, 57.9 and 58.1 uA (codes 14 and 19). Sample 2's figures are as before the mend.
+The runs at the six crossings above were made before it (1 ns corners, no breakpoints); they
+were not rerun.
+
+## Not run, and open
+
+- Not run: test_exit at five of the six crossings (a run takes about 36 minutes; at ss_cold
+  it stopped, above); mismatch samples 3 to 8; `make crossings` and `make mismatch` as whole commands (their
+  parts were run one by one, as above).
+- Open: at ss_cold the burst and test_exit stop where the test latch's rest timer flips, about
+  4 ns after the ring stops, when the step has grown to 0.5 to 1 ns (cause located, probe
+  above: the burst ran through with a largest step of 0.25 ns). The mend (that step in the
+  whole-circuit transients, at about 25% more time) needs the tran lines of benches/burst.sp and
+  burst_close.sp, another helper's files, and a run of test_exit to prove it. Not made a CI row.
+- Cost: the whole-circuit runs are longer than under trap at reltol 1e-3: a burst run about 17
+  minutes (the trim part from power-up 7 of them), test_exit about 36 minutes (it leaves tester
+  mode around the hold cycle, so three of its six runs go on for 64 cycles). CI's configuration
+  gives a bench 30 minutes unless it says `minutes`.
