@@ -8,9 +8,9 @@
 * own line would override the configuration's. The trapezoidal rule with trtol 1 at reltol
 * 1e-3, which it once set, ran at the three CI corners only: at three of four crossings tried
 * ngspice stopped with 'timestep too small' on vdd after a strobe edge (design review R15).
-* With gear the burst ran through at five of six crossings (doc/crossings.md); two stops remain
-* open there, one at the test latch's rest timer (ss_cold), one at a strobe's fall (a mismatch
-* sample at slow_cold).
+* With gear the burst ran through at five of six crossings (doc/crossings.md); at ss_cold a
+* stop remains open where the test latch's rest timer flips (the strobe's corners below mend
+* the other, at a strobe's fall).
 
 * ---- Supply: the corner's {vdd} through 1.4 ohm of the kit's metal wiring resistance
 * (Rparasitic, which follows the corner), standing for the chip's supply grid. A 1.4 ohm rsil

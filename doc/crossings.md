@@ -135,7 +135,7 @@ same time, with the strobe at the IP's pin at 0.59 V, falling through the trigge
 threshold (about 0.55 VDD) in steps of 0.3 ns: the input stage switched within one step. The
 same deck with a dummy source whose corners keep the steps at 20 ps for 3.5 ns after the fall
 (build/h_benches/dbg_mm1_brk) ran through the edge: start_n fell, en rose, and ph1 rose at
-about 2.5025 us. Mend (benches/top_fixture.inc): the strobe's source holds corners every 20 ps,
+about 2.5025 us. Mend (benches/top_fixture.inc, committed in f22db12; the runs below used it before the commit): the strobe's source holds corners every 20 ps,
 all at 0 V, for 3 ns after each fall, so the steps stay small where the trigger switches. With
 it, the burst at CI's slow_cold ran through with every row met (`signoff sim
 build/h_benches/ci_corners.toml burst --corner slow_cold`, 18 minutes: code 20, 32 edges,
