@@ -26,7 +26,9 @@ or DLL. Each phase drives 250 fF.
 - **hbc_bias**: weak-inversion beta-multiplier on kit rsil (I = n VT ln K / R), with start-up.
 - **hbc_dac**: 5-bit binary NMOS trim units, base current and a VDD-proportional share, the
   ring's vbn and vbp.
-- **hbc_ring**: starved NAND and six starved inverters; a = N0, b = N4 through equal tap buffers.
+- **hbc_ring**: starved NAND and six starved inverters; a = N0, b = N4 through equal tap buffers;
+  a pull-down beside stage 0's starve device, on only while start is set, unstarves the
+  burst's first edge.
 - **hbc_phase**: ph1 = !a & b, ph2 = a & !b, two identical tapered drivers; cclk off a.
 - **hbc_counter** (16 x **hbc_dff**, hand-written SPICE): Johnson counter, 32 states.
 - **hbc_rclk**: rclk = q0 & test, the tester's clock (ring / 32).
@@ -34,7 +36,31 @@ or DLL. Each phase drives 250 fF.
 Leaf cells are xschem schematics (`xschem/`); the levels above them (`spice/hbc_counter.spice`,
 `spice/hbc_core.spice`, `spice/hawburstclock.spice`) are hand-written SPICE. Benches are plain
 ngspice decks in `benches/`. `doc/` holds the review table (`doc/review.md`), the design
-failures met (`doc/failures.md`) and the second review's cases (`doc/design_review.rst`).
+failures met (`doc/failures.md`), the runs at the crossings and under mismatch
+(`doc/crossings.md`) and the second review's cases (`doc/design_review.rst`).
+
+## The drawn core
+
+hbc_core (bias, trim DAC and ring) is drawn by a Magic Tcl script on the kit's device generators,
+`layout/hbc_core.tcl`, with hbc_bias, hbc_dac and hbc_ring as sub-cells; `make netlists` builds
+its GDS (`build/layout/hbc_core.gds`, never committed; `layout/extblock.py` adds the EXTBlock
+layer that Magic leaves off the rppd) and its schematic for LVS, the three leaf netlists and
+`spice/hbc_core.spice` joined without their estimated wire loads (`build/core/hbc_core.spice`).
+Matching: the DAC's 31 code units and 24 base units in one 4 x 14 array, point-symmetric about
+its centre, with a dummy at both ends of every row, each code unit with its switch pair beside
+it; the bias pair (1:8) as 18 equal units interdigitated with end dummies, its rsil folded as
+25 strips with a dummy strip at each end, the DAC's rppd as 20 strips; the seven ring stages in
+equal slots of one row pair, every tap buffer alike in its slot; nbias on the track next to
+each DAC row with a VSS track beside it as a shield; substrate ties along every device run.
+Every configuration lists hbc_core in place of its three leaves and simulates it from Magic's
+extraction (`parasitics = "c"`); `signoff/core.toml` (kind analog) judges it alone: DRC in the
+kit's KLayout deck, LVS by Magic and netgen, and the trim row on the extracted core.
+`doc/hbc_core_layout.png` is made by `make layout-png` (`layout/plot_layout.py`, KLayout).
+
+![hbc_core layout](doc/hbc_core_layout.png)
+
+The drawn core is larger than it needs to be (about 132,000 um2 of bounding box, mostly
+empty: 100 um resistor strips and 20 um long units in rows); a folded floorplan is open.
 
 ## Results
 
@@ -93,7 +119,25 @@ make burst    # sets up (pip packages, xschem netlists) and runs the main job: a
 make test     # the project's tests (measurement code and trim search on known answers)
 ```
 
-CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
-`signoff run` on each configuration in `signoff/` (`hawburstclock.toml`, which includes the
-locked `hawburstclock.limits.toml`, and `crossings.toml`, the trim at the process crossings),
-and prints `signoff/pending` and its own wall time.
+CI (`.ci/run`) installs what it uses, builds the netlists and the core's layout, runs
+`make test`, runs `signoff run` on each configuration in `signoff/` (`hawburstclock.toml`,
+which includes the locked `hawburstclock.limits.toml`; `crossings.toml`, the trim and the rest
+timer at the process crossings; `core.toml`, the drawn core alone), and prints
+`signoff/pending` and its own wall time.
+
+Outside CI: `make crossings` runs the trim, startup, test_exit and burst benches at six
+crossings of process, supply, temperature and passives (`sweeps/crossings.toml`), and
+`make mismatch` the burst on 8 fixed-seed samples at slow_cold (`sweeps/mismatch.toml`); what
+has been run of them, failures too, is in `doc/crossings.md`.
+
+## Verification
+
+- Rows: `signoff run` on the three configurations, from the figures that the benches print
+  (schematic leaf cells with estimated wire loads, the core extracted). The measurement code
+  (`benches/burst_measure.py`, the trim search) has its own tests in `tests/` (`make test`).
+- Layout: DRC_LINE
+- Planted faults, each a patch applied to a copy: `bias_resistor_half` (a bias resistor sized
+  with half its squares, caught by trim_margin_low) and `dac_dump_switch_code` (a layout slip:
+  the DAC's dump switches on the code lines, caught by LVS of hbc_core).
+- Not verified here: the model, the tester logic and its flow (not built), the period jitter
+  (an estimate from .noise), the crossings with the core extracted, and antenna rules.

@@ -15,6 +15,30 @@ whole `make crossings` and `make mismatch` were not run in one go for this recor
 parts below were run one by one, with the same configuration, through `signoff sim`, and each
 part names its command. A part not run says so.
 
+**The circuit has changed since these runs.** They used main at 7d834de: leaf schematics with
+estimated wire loads, the ring's first starve devices (1.55u and 0.77u), the latency path
+before its resizing. Since then the core is drawn and every configuration, sweeps/ included,
+simulates it extracted; the ring's starve devices are twice as wide (the drawn ring's wiring);
+the trigger, ctrl and phase cells are resized for latency; trim_steps runs each code from its
+operating point. None of the sweeps below has been re-run on that circuit; the core's trim at
+the two passive crossings and the rest timer at all of CI's corners and crossings.toml's two
+crossings were (next section).
+
+## Since the drawn core (extracted)
+
+- Trim at the passive crossings, core extracted, starve devices doubled (`signoff sim
+  signoff/crossings.toml trim --corner ss_res_bcs` and `ff_res_wcs`, at 2ea0d37): ss_res_bcs
+  code 8, 159.28 MHz (error 0.45%), f0 134.85 MHz (margin low 15.7%), f31 219.64 MHz (margin
+  high 37.3%); ff_res_wcs code 16, 159.34 MHz (0.41%), f0 109.37 MHz (31.6%), f31 202.78 MHz
+  (26.7%). Every trim row met.
+- Rest timer (R13), schematic, CI's corners (`signoff sim signoff/hawburstclock.toml rest_timer
+  --corner NAME`, at 4801ebc): margin 2.15 typical, 1.90 slow_cold, 2.12 fast_hot. With the core
+  extracted at the crossings: in CI (crossings.toml, see the README's results).
+- Burst at CI's slow_cold, core extracted, latency path resized, the old trap fixture (`signoff
+  sim signoff/hawburstclock.toml burst --corner slow_cold`, at 2ea0d37 with the latency branch
+  merged): 32 edges, widths 0.992 to 1.020, duty 26.6 to 27.0%, gap 1529 ps, latency 1.632 ns
+  (missed, pending); the 0.9 V point 32 edges.
+
 ## Crossings
 
 | name | process | supply | temperature | passives |

@@ -15,9 +15,9 @@ leaf cells were simulated from their xschem netlists with estimated wire loads (
 | R7 CI time | trim_steps in one transient a sample; binary trim search | trim_steps bench; CI's wall time printed by .ci/run; doc/failures.md (sign-off run time) | measured and missed: CI wall time 47 min 29 s on 8 cores (.ci/run on a clean clone of 71a95c8, about 313 CPU-minutes: trim_steps 170 in 63 runs of 161 s, whole-circuit benches 123, drift 15), against the 30-minute aim; it was 53 minutes at c26233a. trim_steps is one transient a sample (63 runs); attempts to shorten the benches are recorded with their figures in doc/failures.md; pending row ci-time |
 | R8 carry mismatch at slow_cold | units sized for sigma(step) <= 0.15 at slow_cold; 20 samples at three corners | row trim_step_mismatch (20 samples at typical, slow_cold, fast_hot) | met on the schematic: 20 samples at each of the three corners, step ratios 0.71 to 1.25 (CI run of 71a95c8, clean clone; the bench now runs at reltol 3e-3) |
 | R9 current budget | the budget adds to 87 uA | row supply_current at typical | met on the schematic: 65.1 uA at typical (1 MHz strobes, 250 fF a phase; CI run of 71a95c8, clean clone) |
-| R10 test_exit misses the latch | leave tester mode where the counter passes its hold state (the 32nd a-rise), six points from half a period before to half a period after | to come (issue 6): the bench still leaves tester mode 1.5 to 2.3 periods after entering it, where run holds en | not covered yet; the bench is now one transient with six entries into tester mode, which the moved sweep can keep |
+| R10 test_exit misses the latch | leave tester mode where the counter passes its hold state (the 32nd a-rise), six points from half a period before to half a period after | bench test_exit: a first transient finds d32 (test rising to the 32nd rise of a); one transient then leaves tester mode at d32 - 0.5, -0.3, -0.1, +0.1, +0.3 and +0.5 periods, each next entry 32.5 periods and 40 ns later so that a restart shows; rows test_exit_whole_bursts, test_exit_full_width, test_exit_after_stop | met on the schematic at slow_cold and fast_hot (signoff sim at 520a6c8, doc/crossings.md): 32, 32, 32, 32, 64 and 64 pulses a phase (the six exits straddle the hold cycle), widths 0.957 to 1.013, nothing after the stops; with the core extracted: CI_R10 |
 | R11 post step hid failures | the test_exit post step fails when any run fails and when there are not six runs | benches/burst_measure.py --tester --runs 6 on the one table of six entries; tests/test_burst_measure.py: test_tester_runs_wrong_number_fails (five runs for six), test_tester_runs_one_dead_run_fails (one run with no pulses), test_tester_mode_needs_the_test_column | met: the tests pass (make test); the table of a dead run fails as a whole |
-| R12 benches went on after a failed measure | burst, burst_close and test_exit quit on a failed measurement | reading the decks: every 'echo Error' line in benches/ is followed by quit (a git grep finds none that is not) | met by reading; no run was made to fail on purpose |
-| R13 rest timer margin | print the timer's delay and the longest a-and-b overlap at each corner and crossing; ratio at least 1.5 as a row | to come (issue 6) | not covered yet |
+| R12 benches went on after a failed measure | burst, burst_close and test_exit quit on a failed measurement | reading the decks: every 'echo Error' line in benches/ is followed by quit (`grep -A1 'echo Error' benches/*.sp benches/*.inc` finds none that is not, at this commit) | met by reading; no run was made to fail on purpose |
+| R13 rest timer margin | print the timer's delay and the longest a-and-b overlap at each corner and crossing; ratio at least 1.5 as a row | bench rest_timer (hbc_ctrl with the core at code 0 and the phase block, test alone runs the ring; overlap_ns, timer_ns, margin); project rows rest_timer_margin (signoff/hawburstclock.toml, three corners) and crossing_rest_timer_margin (signoff/crossings.toml); also in sweeps/crossings.toml | met on the schematic (signoff sim at 4801ebc): typical overlap 1.85 ns, timer 3.98 ns, margin 2.15; slow_cold 2.36 / 4.50 / 1.90; fast_hot 1.88 / 3.99 / 2.12; with the core extracted: CI_R13 |
 | R14 README figures from a changed bench | re-run the figures from the committed benches, each naming its run | README results table | met: every figure of the README table is from one run, the CI run of 71a95c8, clean clone (spec/values.csv), schematic |
-| R15 benches stop away from the CI corners | integration settings chosen at the crossings; the trim part from a power-up ramp | to come (issue 6, with make crossings and make mismatch) | not covered yet; runs at typical while shortening CI showed the whole-circuit fixture needs trtol 1 under trap (at trtol 3 and 7 the ring did not run; doc/failures.md) |
+| R15 benches stop away from the CI corners | integration settings chosen at the crossings; the trim part from a power-up ramp | benches/top_fixture.inc without its own trap .options line (the configuration's gear at reltol 1e-4 applies); the trim part from power-up (benches/trim_tester_mode.inc); the strobe source holds 20 ps corners for 3 ns after each fall; make crossings and make mismatch (sweeps/), doc/crossings.md | partly met, schematic (signoff sim at 437ddb8 to 1bf3063, doc/crossings.md): the burst ran through at five of six crossings with every row met, trim and startup at all six, test_exit at slow_cold and fast_hot; at ss, 1.08 V, -40 C burst and test_exit still stop where the rest timer flips (pending crossings-ss_cold); mismatch 2 of 8 samples run; the whole make targets not run, none with the core extracted (pending crossings-whole) |
