@@ -107,6 +107,16 @@ estimated wire loads; no layout exists yet.
   burst_close rows the same. Two resizes tried on the way (the decode NANDs at 1.6u to 1.8u, and
   two fingers on the wide devices) stopped ngspice with 'timestep too small' on vdd at the
   strobe's fall in the old trap fixture, and were not judged.
+- **Latency at slow_cold with the core extracted: 1.63 ns (open).** The burst bench at slow_cold
+  with the drawn core (signoff sim at 2ea0d37 with the latency resizing merged, old trap
+  fixture) gives start_n 0.344, en 0.462, a 1.232 and ph1 1.632 ns after the strobe's
+  half-supply crossing, against 0.355, 0.424, 0.858 and 1.222 on the schematic: en to a grew by
+  0.34 ns. Cause, from the extraction: ring node N0 carries 6.1 fF of wiring (the most of the
+  seven; sp0 3.1 fF), and line a 9.6 fF (4.2 fF of it beside b, 3.0 fF beside code0), where
+  1 fF and 2 fF were estimated; N0's first fall goes through stage 0's two series 0.3u NMOS,
+  which the start pull-down does not bypass. Candidates, not yet tried: stage 0's NAND stack
+  wider (the starve device still sets its periodic delay), a and b drawn apart from each other
+  and from the code lines, a shorter N0.
 - **Start inverter too small.** Cause: its 0.3u PMOS drove the ring's start pull-down, the hold
   devices and 3 fF of wire, so start rose after en and the ring's first fall waited. Fix: 2u/0.5u.
 
