@@ -64,45 +64,49 @@ empty: 100 um resistor strips and 20 um long units in rows); a folded floorplan 
 
 ## Results
 
-Figures from the schematic (xschem netlists with estimated wire loads; no layout yet), all from
-one run: `.ci/run` on a clean clone of commit 71a95c8 with an empty HOME (`signoff run
-signoff/hawburstclock.toml`: SIGNOFF OPEN, every miss listed in `signoff/pending`; `signoff run
-signoff/crossings.toml`: SIGNOFF PASS; CI wall time 47 min 29 s on 8 cores). Each cell is the
-least to the greatest value printed at that corner; CI's `signoff run` rewrites the full table
-in `build/signoff/hawburstclock/spec/table.md`.
+Figures with the core (bias, DAC, ring) **extracted** from its layout (Magic, wiring
+capacitance) and the other cells from their schematics (xschem netlists with estimated wire
+loads), all from one run: `.ci/run` on a clean clone of commit c281436 with an empty HOME,
+unless a cell says otherwise. CI's `signoff run` writes the full table in
+`build/signoff/hawburstclock/spec/table.md`. Each cell is the least to the greatest value
+printed at that corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | burst_typical, burst_edges: rising edges a phase a strobe | 32 | 32 | 32 | 32 | met |
-| burst_full_width | 0.9 to 1.1 | 0.965 to 1.000 | 0.981 to 1.005 | 0.956 to 1.018 | met |
-| burst_after_stop | at most 0.1 | 5.0e-6 | 2.4e-6 | 8.6e-6 | met |
-| burst_latency (ns) | at most 1.5 | 1.33 | **1.92** | 1.02 | missed at slow_cold, pending |
-| phase1_duty (%) | 20 to 34 | 29.2 to 29.6 | 29.3 to 29.6 | 29.1 to 29.4 | met |
-| phase_gap (ps) | at least 50 | 1109 | 1337 | 1163 | met |
-| supply_current (uA, typical only) | at most 150 | 65.1 | | | met |
-| trim_window (%) | at most 2 | 0.10 | 0.27 | 0.95 | met |
-| trim_margin_low (%) | at least 5 | 23.4 | 32.0 | 17.5 | met |
-| trim_margin_high (%) | at least 5 | 38.3 | 16.3 | 60.5 | met |
-| drift (%), worst of 6 points | at most 20 | 8.97 | 14.02 | 7.08 | met |
-| trim_step | 0.4 to 2 | 0.86 to 1.11 | 0.89 to 1.10 | 0.78 to 1.22 | met |
-| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.71 to 1.19 | 0.75 to 1.23 | 0.71 to 1.25 | met |
-| bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.01 / 0 | 0.94 / 0 | 0.94 / 0 | met |
-| bias_started (uA) | at least 1 | 3.48 | 2.78 | 4.36 | met |
-| bias_final_match (%) (project row) | at most 2 | 2e-7 | 2e-7 | 7e-7 | met |
-| burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
-| burst_close_latency (ns) (project row) | at most 1.5 | 1.31 to 1.33 | **1.91 to 1.92** | 1.02 | missed at slow_cold, pending |
-| burst_close_full_width (project row) | 0.9 to 1.1 | 0.965 to 1.002 | 0.987 to 1.008 | 0.954 to 1.018 | met |
-| test_exit_whole_bursts (project row), six runs a corner | 0 | 0 | 0 | 0 | met |
-| test_exit_full_width (project row) | 0.9 to 1.1 | 0.967 to 1.004 | 0.974 to 1.005 | 0.956 to 1.005 | met |
-| test_exit_after_stop (project row) | at most 0.1 | 2.7e-6 | 2.5e-6 | 9.5e-6 | met |
-| crossing_trim_window / margins (crossings.toml) | 2 / 5 / 5 | ss, res bcs and ff, res wcs: met (SIGNOFF PASS) | | | met |
-| low_supply_burst (stretch, 0.9 V) | 32 | 32 (latency 2.31 ns) | | | met (stretch) |
-| period_jitter (stretch, ps) | at most 10 | 19.5 (estimate from .noise) | | | missed (stretch) |
+| burst_full_width | 0.9 to 1.1 | 0.982 to 1.029 | 0.990 to 1.028 | 0.986 to 1.000 | met |
+| burst_after_stop | at most 0.1 | 9.7e-7 | 6.9e-7 | 7.3e-6 | met |
+| burst_latency (ns) | at most 1.5 | 0.784 | 1.489 to 1.490 | 0.505 | met; the 10% margin (1.35 ns) is not (pending latency-margin) |
+| latency parts (ns): start_n, en, a, ph1; strobe fall 10 to 90% | printed | 0.119, 0.164, 0.547, 0.784; 1.62 | 0.365, 0.435, 1.091, 1.490; 2.20 | 0.043, 0.074, 0.343, 0.505; 1.33 | printed only |
+| phase1_duty (%) | 20 to 34 | 26.3 to 27.0 | 26.6 to 27.1 | 26.1 to 26.2 | met |
+| phase_gap (ps) | at least 50 | 1275 | 1539 | 1280 | met |
+| supply_current (uA, typical only) | at most 150 | 66.7 | | | met |
+| trim_window (%) | at most 2 | 0.51 | 0.38 | 0.36 | met |
+| trim_margin_low (%) | at least 5 | 21.0 | 30.6 | 12.9 | met |
+| trim_margin_high (%) | at least 5 | 35.2 | 14.4 | 58.2 | met |
+| drift (%), worst of 6 points | at most 20 | 11.68 | 14.05 | 7.12 | met |
+| trim_step | 0.4 to 2 | 0.89 to 1.13 | 0.87 to 1.13 | 0.91 to 1.07 | met |
+| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.85 to 1.31 | 0.82 to 1.40 | 0.86 to 1.25 | met |
+| bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.23 / 0 | 1.32 / 0 | 1.13 / 0 | met |
+| bias_started (uA) | at least 1 | 3.44 | 2.75 | 4.30 | met |
+| bias_final_match (%) (project row) | at most 2 | 1.3e-6 | 2.2e-6 | 6.2e-7 | met |
+| burst_close_edges (project row) | 32 | CE_T | CE_S | CE_F | CE_STATE |
+| burst_close_latency (ns) (project row) | at most 1.5 | CL_T | CL_S | CL_F | CL_STATE |
+| burst_close_full_width (project row) | 0.9 to 1.1 | CW_T | CW_S | CW_F | CW_STATE |
+| test_exit_whole_bursts (project row), six exits around the hold cycle | 0 | TE_T | TE_S | TE_F | TE_STATE |
+| test_exit_full_width (project row) | 0.9 to 1.1 | TW_T | TW_S | TW_F | TW_STATE |
+| test_exit_after_stop (project row) | at most 0.1 | TA_T | TA_S | TA_F | TA_STATE |
+| rest_timer_margin (project row, R13) | at least 1.5 | RT_T | RT_S | RT_F | RT_STATE |
+| crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.45 / 15.7 / 37.3; ff, res wcs: 0.40 / 31.6 / 26.7 | | | met (SIGNOFF PASS) |
+| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs: 2.35; ff, res wcs: 1.54 | | | met |
+| core.toml: core_trim_window (%), DRC, LVS | 2; 0 errors; match | 0.51 | 0.38 | 0.36 | met; DRC 0, LVS match, layout fault caught (SIGNOFF PASS) |
+| low_supply_burst (stretch, 0.9 V) | 32 | LS_T | | | LS_STATE |
+| period_jitter (stretch, ps) | at most 10 | 14.6 (estimate from .noise: bias 12.7, stages 7.3) | | | missed (stretch) |
 | model_*, tester_*, reset_unknowns, flow_* | | not built yet | | | pending |
-| CI wall time (aim, not a row) | 30 min | 47.5 min on 8 cores | | | missed, pending (ci-time) |
+| CI wall time (aim, not a row) | 30 min | CI_TIME | | | missed, pending (ci-time) |
 
-The main job's plot, `doc/burst_typical.png` (schematic, typical, the run above): the first burst,
-and its first cycles.
+The main job's plot, `doc/burst_typical.png` (typical, core extracted, the burst bench of the CI
+run above, drawn by `benches/plot_burst.py`): the first burst, and its first cycles.
 
 ![burst at typical](doc/burst_typical.png)
 
