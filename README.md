@@ -96,11 +96,11 @@ printed at that corner.
 | test_exit_whole_bursts (project row), six exits around the hold cycle | 0 | TE_T | TE_S | TE_F | TE_STATE |
 | test_exit_full_width (project row) | 0.9 to 1.1 | TW_T | TW_S | TW_F | TW_STATE |
 | test_exit_after_stop (project row) | at most 0.1 | TA_T | TA_S | TA_F | TA_STATE |
-| rest_timer_margin (project row, R13) | at least 1.5 | RT_T | RT_S | RT_F | RT_STATE |
+| rest_timer_margin (project row, R13): timer / longest a-and-b overlap at code 0 | at least 1.5 | 1.92 (3.97 / 2.06 ns) | 1.72 (4.49 / 2.61 ns) | 2.11 (3.98 / 1.89 ns) | met |
 | crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.45 / 15.7 / 37.3; ff, res wcs: 0.40 / 31.6 / 26.7 | | | met (SIGNOFF PASS) |
 | crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs: 2.35; ff, res wcs: 1.54 | | | met |
 | core.toml: core_trim_window (%), DRC, LVS | 2; 0 errors; match | 0.51 | 0.38 | 0.36 | met; DRC 0, LVS match, layout fault caught (SIGNOFF PASS) |
-| low_supply_burst (stretch, 0.9 V) | 32 | LS_T | | | LS_STATE |
+| low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.83 ns, printed only) | | | met (stretch) |
 | period_jitter (stretch, ps) | at most 10 | 14.6 (estimate from .noise: bias 12.7, stages 7.3) | | | missed (stretch) |
 | model_*, tester_*, reset_unknowns, flow_* | | not built yet | | | pending |
 | CI wall time (aim, not a row) | 30 min | CI_TIME | | | missed, pending (ci-time) |

@@ -218,3 +218,13 @@ estimated wire loads; no layout exists yet.
   test_exit: six runs of 12 to 14 minutes) start last and ran on 7 of the 8 cores for the last
   15 minutes. Even packed perfectly, 313 CPU-minutes are 39 minutes on 8 cores: the locked rows
   need 63 trim_steps runs and 10 whole-circuit runs at these costs. Open (pending row ci-time).
+
+- **CI time with the drawn core and gear integration (issue 6).** The clean-clone `.ci/run` of
+  c281436 took WALL on 8 cores. Per run, from the run folders' times: trim_steps about 4 min
+  (63 runs, about 250 CPU-minutes: the extracted core carries each DAC, bias and dummy unit as
+  its own device, and each code now starts from its operating point), burst about 20 min
+  (trim from power-up: about 1.4 min a trim transient against 40 s from an operating point;
+  gear at reltol 1e-4 in place of trap at 1e-3), test_exit about 45 min (two transients, the
+  second with six entries each 32.5 periods and more apart), drift 24 CPU-minutes in 18 runs;
+  in all about 580 CPU-minutes, over 70 minutes on 8 cores even packed perfectly. The
+  whole-circuit runs need `minutes` of 60 to 90 in signoff/hawburstclock.toml. Open (ci-time).
