@@ -90,9 +90,9 @@ printed at that corner.
 | bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.23 / 0 | 1.32 / 0 | 1.13 / 0 | met |
 | bias_started (uA) | at least 1 | 3.44 | 2.75 | 4.30 | met |
 | bias_final_match (%) (project row) | at most 2 | 1.3e-6 | 2.2e-6 | 6.2e-7 | met |
-| burst_close_edges (project row) | 32 | CE_T | CE_S | CE_F | CE_STATE |
-| burst_close_latency (ns) (project row) | at most 1.5 | CL_T | CL_S | CL_F | CL_STATE |
-| burst_close_full_width (project row) | 0.9 to 1.1 | CW_T | CW_S | CW_F | CW_STATE |
+| burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
+| burst_close_latency (ns) (project row) | at most 1.5 | 0.783 to 0.784 | 1.488 to 1.490 | 0.505 | met; the 10% margin is not at slow_cold (pending latency-margin) |
+| burst_close_full_width (project row) | 0.9 to 1.1 | 0.983 to 1.030 | 0.988 to 1.028 | 0.986 to 1.000 | met |
 | test_exit_whole_bursts (project row), six exits around the hold cycle | 0 | TE_T | TE_S | TE_F | TE_STATE |
 | test_exit_full_width (project row) | 0.9 to 1.1 | TW_T | TW_S | TW_F | TW_STATE |
 | test_exit_after_stop (project row) | at most 0.1 | TA_T | TA_S | TA_F | TA_STATE |
