@@ -14,7 +14,7 @@ the joined schematic.
 | R1 trim span | weak-inversion bias, Ilsb about 2% of the code-0 current, f31/f0 >= 1.6; trim rows at the corners and the crossings | rows trim_window, trim_margin_low, trim_margin_high (signoff/hawburstclock.toml, three corners); crossing_trim_* (signoff/crossings.toml, ss with res bcs and ff with res wcs); core_trim_window (signoff/core.toml) | met (CI run of c281436 (clean clone, core extracted, other cells schematic)): window 0.51 / 0.38 / 0.36% at typical / slow_cold / fast_hot, margins 12.9% or more; at the crossings window 0.45% (ss, res bcs) and 0.40% (ff, res wcs), margins 15.7% or more |
 | R2 drift split | (1 + supply)(1 + temperature) <= 1.15 with a VDD-proportional share; split in the cells' comments | row drift (18 points a corner) | met (CI run of c281436 (clean clone, core extracted, other cells schematic)): worst deviation 11.68% typical, 14.05% slow_cold, 7.12% fast_hot (8.97 / 14.02 / 7.08% on the schematic before the drawn core) |
 | R3 latency at slow_cold | input near VDD/2, armed latch, one NAND3 to en, NAND and inverter decode; 1 ns strobe edge | row burst_latency at every corner; the burst bench's strobe falls in about 2.2 ns at slow_cold (rppd and MIM after the kit buffer); the bench prints the parts (start_n, en, a, ph1, strobe fall) | met (CI run of c281436 (clean clone, core extracted, other cells schematic)): 0.784 / 1.490 / 0.505 ns at typical / slow_cold / fast_hot, after the attempts in doc/failures.md (1.92 ns at slow_cold before); the 10% margin that issue 6 asks (1.35 ns) is missed at slow_cold (pending latency-margin) |
-| R4 leaving test mode | test latch open only at rest or in the ph2 window | bench test_exit (one transient a corner, six entries into tester mode, left at six points across one period; benches/burst_measure.py --tester --runs 6), rows test_exit_whole_bursts, test_exit_full_width, test_exit_after_stop | met on the schematic at all three corners (CI run of 71a95c8, clean clone): 32 pulses a phase in each of the six runs a corner, widths 0.956 to 1.005 of the median, nothing after the stop; R10 finds that this sweep does not reach the latch (to come) |
+| R4 leaving test mode | test latch open only at rest or in the ph2 window | bench test_exit (six exits from tester mode around the counter's hold cycle, R10; benches/burst_measure.py --tester --runs 6), rows test_exit_whole_bursts, test_exit_full_width, test_exit_after_stop | as R10 (below): the sweep now reaches the latch |
 | R5 close strobes | strobes 260 ns apart: ignored or late, never cut | bench burst_close, rows burst_close_edges, burst_close_latency, burst_close_full_width | met (CI run of c281436 (clean clone, core extracted, other cells schematic)): 32 whole pulses a phase for each accepted strobe at every corner, widths 0.983 to 1.030, latency 0.783 to 0.784 / 1.488 to 1.490 / 0.505 ns at typical / slow_cold / fast_hot (the strobe in the drain: 1.17 / 1.51 / 1.33 ns, late as designed, no row) |
 | R6 trim before init | every transient starts with init and the ring at rest, fails on a failed measure | benches burst, burst_close (the trim part from power-up with init held, R15), trim, drift (init pulse, en = 0 at the operating point); tests/test_trim_search.py (known answer, missing measure) and tests/test_burst_measure.py | met: the trim part starts from power-up with init held to 2 us and the ring at rest; the tests pass (make test in the CI run of c281436, clean clone: 34 passed) |
 | R7 CI time | trim_steps in one transient a sample; binary trim search | trim_steps bench; CI's wall time printed by .ci/run; doc/failures.md (sign-off run time) | measured and missed: CI wall time WALL on 8 cores (.ci/run on a clean clone of c281436, core extracted, about 580 CPU-minutes), against the 30-minute aim (47 min 29 s at 71a95c8 on the schematic); trim_steps now runs each code from its operating point (the drawn core's slow settling after many-bit code steps), the whole-circuit benches run at gear for R15; pending row ci-time |
