@@ -93,9 +93,9 @@ printed at that corner.
 | burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
 | burst_close_latency (ns) (project row) | at most 1.5 | 0.783 to 0.784 | 1.488 to 1.490 | 0.505 | met; the 10% margin is not at slow_cold (pending latency-margin) |
 | burst_close_full_width (project row) | 0.9 to 1.1 | 0.983 to 1.030 | 0.988 to 1.028 | 0.986 to 1.000 | met |
-| test_exit_whole_bursts (project row), six exits around the hold cycle | 0 | TE_T | TE_S | TE_F | TE_STATE |
-| test_exit_full_width (project row) | 0.9 to 1.1 | TW_T | TW_S | TW_F | TW_STATE |
-| test_exit_after_stop (project row) | at most 0.1 | TA_T | TA_S | TA_F | TA_STATE |
+| test_exit_whole_bursts (project row), six exits around the hold cycle | 0 | 0 (32, 32, 32, 32, 64, 64 pulses a phase) | 0 (the same) | 0 (the same) | met |
+| test_exit_full_width (project row) | 0.9 to 1.1 | 0.994 to 1.002 | 0.990 to 1.004 | 0.991 to 1.001 | met |
+| test_exit_after_stop (project row) | at most 0.1 | 2.2e-6 | 1.4e-6 | 8.4e-6 | met |
 | rest_timer_margin (project row, R13): timer / longest a-and-b overlap at code 0 | at least 1.5 | 1.92 (3.97 / 2.06 ns) | 1.72 (4.49 / 2.61 ns) | 2.11 (3.98 / 1.89 ns) | met |
 | crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.45 / 15.7 / 37.3; ff, res wcs: 0.40 / 31.6 / 26.7 | | | met (SIGNOFF PASS) |
 | crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs: 2.35; ff, res wcs: 1.54 | | | met |
@@ -103,7 +103,7 @@ printed at that corner.
 | low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.83 ns, printed only) | | | met (stretch) |
 | period_jitter (stretch, ps) | at most 10 | 14.6 (estimate from .noise: bias 12.7, stages 7.3) | | | missed (stretch) |
 | model_*, tester_*, reset_unknowns, flow_* | | not built yet | | | pending |
-| CI wall time (aim, not a row) | 30 min | CI_TIME | | | missed, pending (ci-time) |
+| CI wall time (aim, not a row) | 30 min | about 95 minutes on 8 cores | | | missed, pending (ci-time) |
 
 The main job's plot, `doc/burst_typical.png` (typical, core extracted, the burst bench of the CI
 run above, drawn by `benches/plot_burst.py`): the first burst, and its first cycles.
