@@ -103,7 +103,7 @@ printed at that corner.
 | low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.83 ns, printed only) | | | met (stretch) |
 | period_jitter (stretch, ps) | at most 10 | 14.6 (estimate from .noise: bias 12.7, stages 7.3) | | | missed (stretch) |
 | model_*, tester_*, reset_unknowns, flow_* | | not built yet | | | pending |
-| CI wall time (aim, not a row) | 30 min | about 95 minutes on 8 cores | | | missed, pending (ci-time) |
+| CI wall time (aim, not a row) | 30 min | 96 min 36 s on 8 cores | | | missed, pending (ci-time) |
 
 The main job's plot, `doc/burst_typical.png` (typical, core extracted, the burst bench of the CI
 run above, drawn by `benches/plot_burst.py`): the first burst, and its first cycles.

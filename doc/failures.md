@@ -220,7 +220,7 @@ estimated wire loads; no layout exists yet.
   need 63 trim_steps runs and 10 whole-circuit runs at these costs. Open (pending row ci-time).
 
 - **CI time with the drawn core and gear integration (issue 6).** The clean-clone `.ci/run` of
-  c281436 took about 95 minutes on 8 cores. Per run, from the run folders' times: trim_steps about 4 min
+  c281436 took 96 min 36 s on 8 cores. Per run, from the run folders' times: trim_steps about 4 min
   (63 runs, about 250 CPU-minutes: the extracted core carries each DAC, bias and dummy unit as
   its own device, and each code now starts from its operating point), burst about 20 min
   (trim from power-up: about 1.4 min a trim transient against 40 s from an operating point;

@@ -17,7 +17,7 @@ the joined schematic.
 | R4 leaving test mode | test latch open only at rest or in the ph2 window | bench test_exit (six exits from tester mode around the counter's hold cycle, R10; benches/burst_measure.py --tester --runs 6), rows test_exit_whole_bursts, test_exit_full_width, test_exit_after_stop | as R10 (below): the sweep now reaches the latch |
 | R5 close strobes | strobes 260 ns apart: ignored or late, never cut | bench burst_close, rows burst_close_edges, burst_close_latency, burst_close_full_width | met (CI run of c281436 (clean clone, core extracted, other cells schematic)): 32 whole pulses a phase for each accepted strobe at every corner, widths 0.983 to 1.030, latency 0.783 to 0.784 / 1.488 to 1.490 / 0.505 ns at typical / slow_cold / fast_hot (the strobe in the drain: 1.17 / 1.51 / 1.33 ns, late as designed, no row) |
 | R6 trim before init | every transient starts with init and the ring at rest, fails on a failed measure | benches burst, burst_close (the trim part from power-up with init held, R15), trim, drift (init pulse, en = 0 at the operating point); tests/test_trim_search.py (known answer, missing measure) and tests/test_burst_measure.py | met: the trim part starts from power-up with init held to 2 us and the ring at rest; the tests pass (make test in the CI run of c281436, clean clone: 34 passed) |
-| R7 CI time | trim_steps in one transient a sample; binary trim search | trim_steps bench; CI's wall time printed by .ci/run; doc/failures.md (sign-off run time) | measured and missed: CI wall time about 95 minutes on 8 cores (.ci/run on a clean clone of c281436, core extracted, about 580 CPU-minutes), against the 30-minute aim (47 min 29 s at 71a95c8 on the schematic); trim_steps now runs each code from its operating point (the drawn core's slow settling after many-bit code steps), the whole-circuit benches run at gear for R15; pending row ci-time |
+| R7 CI time | trim_steps in one transient a sample; binary trim search | trim_steps bench; CI's wall time printed by .ci/run; doc/failures.md (sign-off run time) | measured and missed: CI wall time 96 min 36 s on 8 cores (.ci/run on a clean clone of c281436, core extracted, about 580 CPU-minutes), against the 30-minute aim (47 min 29 s at 71a95c8 on the schematic); trim_steps now runs each code from its operating point (the drawn core's slow settling after many-bit code steps), the whole-circuit benches run at gear for R15; pending row ci-time |
 | R8 carry mismatch at slow_cold | units sized for sigma(step) <= 0.15 at slow_cold; 20 samples at three corners | row trim_step_mismatch (20 samples at typical, slow_cold, fast_hot); trim_steps runs each code from its own operating point | met (CI run of c281436 (clean clone, core extracted, other cells schematic)): step ratios 0.85 to 1.31 typical, 0.82 to 1.40 slow_cold, 0.86 to 1.25 fast_hot |
 | R9 current budget | the budget adds to 87 uA | row supply_current at typical | met (CI run of c281436 (clean clone, core extracted, other cells schematic)): 66.7 uA at typical (1 MHz strobes, 250 fF a phase) |
 | R10 test_exit misses the latch | leave tester mode where the counter passes its hold state (the 32nd a-rise), six points from half a period before to half a period after | bench test_exit: a first transient finds d32 (test rising to the 32nd rise of a); one transient then leaves tester mode at d32 - 0.5, -0.3, -0.1, +0.1, +0.3 and +0.5 periods, each next entry 32.5 periods and 40 ns later so that a restart shows; rows test_exit_whole_bursts, test_exit_full_width, test_exit_after_stop | met on the schematic at slow_cold and fast_hot (signoff sim at 520a6c8, doc/crossings.md): 32, 32, 32, 32, 64 and 64 pulses a phase (the six exits straddle the hold cycle), widths 0.957 to 1.013, nothing after the stops; with the core extracted: CI run of c281436, clean clone: at typical, slow_cold and fast_hot 32, 32, 32, 32, 64 and 64 pulses a phase, widths 0.990 to 1.004, after the stop 8.4e-6 of the supply at most: every row met |
