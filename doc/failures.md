@@ -179,6 +179,20 @@ estimated wire loads; no layout exists yet.
   1.33 ns at typical. The plan's budget (trigger 250 ps, en 100, first stage 500, decode 150,
   driver 200) is to be checked term by term at slow_cold in the next issue; kept as a pending row.
 
+- **Trap integration stopped away from the CI corners (R15).** Cause: the fixture's own
+  `.options reltol=1e-3 method=trap trtol=1` overrode the configuration's gear. Fix: the line is
+  removed (gear, reltol 1e-4); the burst ran through at five of six crossings (schematic,
+  doc/crossings.md).
+- **The trim part's operating point failed at one crossing.** Cause: an operating point of the
+  closed loop is not found everywhere. Fix: the trim part starts from power-up as the corner part
+  does (about 1.4 min a trim transient against 40 s).
+- **Stop at a strobe's fall (mismatch sample 1, slow_cold).** Cause: steps of 0.3 ns while the
+  pin crossed the trigger's threshold. Fix: the strobe source holds 20 ps corners for 3 ns after
+  each fall (benches/top_fixture.inc); the sample then ran through.
+- **Stop at ss, 1.08 V, -40 C (open).** Cause not found: burst and test_exit stop about 4 ns
+  after the ring stops, where the rest timer flips, with the step grown to 0.5 to 1 ns. One probe
+  with a largest step of 0.25 ns ran through (about 25% slower); not applied (pending).
+
 ## Sign-off run time (R7, the 30-minute aim)
 
 - **CI far over its 30-minute aim.** Figure: a clean clone's `.ci/run` at commit c26233a took 53
