@@ -69,16 +69,18 @@ test: setup netlists
 signoff: netlists
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# Outside CI (hours, three runs at once): the results, failures too, go in doc/crossings.md
-# with the commit that made them; the table is $(SWEEP_OUT)/<name>/spec/table.md.
+# Outside CI (an hour or more; SWEEP_JOBS runs at once, three unless set): the results, failures
+# too, go in doc/crossings.md with the commit that made them; the table is
+# $(SWEEP_OUT)/<name>/spec/table.md.
 SWEEP_OUT ?= build
+SWEEP_JOBS ?= 3
 crossings: netlists
 	@mkdir -p $(SWEEP_OUT) && echo "commit $$(git describe --always --dirty --abbrev=7)" | tee $(SWEEP_OUT)/crossings.commit
-	signoff run sweeps/crossings.toml -j 3 --out $(SWEEP_OUT)/crossings
+	signoff run sweeps/crossings.toml -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/crossings
 
 mismatch: netlists
 	@mkdir -p $(SWEEP_OUT) && echo "commit $$(git describe --always --dirty --abbrev=7)" | tee $(SWEEP_OUT)/mismatch.commit
-	signoff run sweeps/mismatch.toml -j 3 --out $(SWEEP_OUT)/mismatch
+	signoff run sweeps/mismatch.toml -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/mismatch
 
 clean:
 	rm -rf build

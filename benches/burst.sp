@@ -1,12 +1,13 @@
-hawburstclock burst: trim in tester mode at 1.2 V and 27 C, then three strobes 1 us apart at the corner
+hawburstclock burst: trim in tester mode at 1.2 V and 27 C, then two strobes 1 us apart at the corner
 * The whole circuit on transistors (benches/top_fixture.inc). First the trim search
 * (benches/trim_search.inc) runs the ring free in tester mode at 1.2 V and 27 C, each transient
-* from the operating point with init asserted and the ring at rest, and picks the code nearest
-* 160 MHz on ph1. Then, with that code held, the circuit powers up at the corner's supply and
-* temperature (benches/power_up.inc: init held to 2 us) and three strobes fall 1 us apart, at
-* 2.5, 3.5 and 4.5 us (a 1 MHz strobe rate). benches/burst_measure.py reads the waveforms and
-* prints the figures of each burst; the average supply current over one whole strobe period
-* (second strobe to third) is measured here.
+* from power-up, and picks the code nearest 160 MHz on ph1. Then, with that code held, the
+* circuit powers up at the corner's supply and temperature (benches/power_up.inc: init held to
+* 2 us) and two strobes fall 1 us apart, at 2.5 and 3.5 us (a 1 MHz strobe rate); the record
+* ends 1 us after the second. benches/burst_measure.py reads the waveforms and prints the
+* figures of each burst; the average supply current over one whole strobe period (first strobe
+* to second: the first burst and the idle time after it) is measured here. (A third strobe, as
+* before, added about a fifth of the bench's time and nothing that the second does not show.)
 .include benches/top_fixture.inc
 * The latency's inner nets, for its parts (printed, gating nothing).
 .save v(xdut.start_n) v(xdut.en) v(xdut.a)
@@ -20,13 +21,12 @@ set tcorner = $temp
 alterparam ttest_on = 1
 alterparam ts1 = 2.5u
 alterparam ts2 = 3.5u
-alterparam ts3 = 4.5u
 reset
 option temp = $tcorner
 .include benches/hold_code.inc
-tran 100p 5.5u 0 1n uic
+tran 100p 4.5u 0 1n uic
 let iavg = 1
-meas tran iavg avg i(vsup) from=3.5u to=4.5u
+meas tran iavg avg i(vsup) from=2.5u to=3.5u
 if iavg >= 0
   echo Error: the supply current was not measured
   quit

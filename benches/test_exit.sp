@@ -5,19 +5,27 @@ hawburstclock test_exit: leaving tester mode where the counter passes its hold s
 * while the counter passes its hold state, between the 32nd and the 33rd rise of a after test
 * rises (design review R10): before and after it, run = 1 holds en whatever test_n does.
 *   1. A first transient enters tester mode from rest and finds the ring period and the time
-*      d32 from test's rise to the 32nd rise of a (the counter's return to its hold state).
-*   2. One transient enters tester mode six times, each from rest, and leaves it at d32 plus
-*      -0.5, -0.3, -0.1, +0.1, +0.3 and +0.5 periods. The latch passes test only at rest or in
-*      the ph2 window, so the ring stops at the counter's hold state after 32 or 64 cycles with
-*      whole pulses: every run gives a multiple of 32 pulses on each phase, all of full width,
-*      and nothing after the stop. The next entry (and the end of the record) comes 32.5
-*      periods and 40 ns after the exit, past the 64th cycle's drain, so a restart would show.
-* benches/burst_measure.py --tester --runs 6 judges each run (edges_mod32, width_ratio,
-* after_stop_frac) and fails unless the record holds six runs.
+*      d32 from test's rise to the 32nd rise of a (the counter's return to its hold state). test
+*      falls again 100 ns after it rises, well before the hold state at every corner (32 cycles
+*      take 160 ns or more), so the ring stops there and idles instead of running on.
+*   2. One transient enters tester mode three times, each from rest, and leaves it at d32 plus
+*      three of the six offsets -0.5, -0.3, -0.1, +0.1, +0.3 and +0.5 periods: half = 1 takes
+*      -0.5, -0.1 and +0.3, half = 2 the other three (the configuration runs both halves, as two
+*      runs that go at once). The latch passes test only at rest or in the ph2 window, so the
+*      ring stops at the counter's hold state after 32 or 64 cycles with whole pulses: every
+*      run gives a multiple of 32 pulses on each phase, all of full width, and nothing after the
+*      stop. The next entry (and the end of the record) comes 32.5 periods and 40 ns after the
+*      exit, past the 64th cycle's drain, so a restart would show.
+* benches/burst_measure.py --tester --runs 3 judges each run (edges_mod32, width_ratio,
+* after_stop_frac) and fails unless the record holds three runs.
 * (reset puts the sources back to the deck's values, so the code is set after each reset.)
 .include benches/top_fixture.inc
 * a, the counter's clock ahead of its buffer, for the first transient's 32nd rise
 .save v(xdut.a)
+* which three of the six exits this run takes (1 or 2), read by the control block
+.param half=1
+vpar half_n 0 dc {half}
+rpar half_n 0 1meg
 
 .control
 .include benches/power_up.inc
@@ -26,6 +34,7 @@ let period = 0
 let d32 = 0
 * ---- 1. The ring period in tester mode at this corner, and the 32nd rise of a after test rises.
 alterparam ttest_on = 2.5u
+alterparam ttest_off = 2.6u
 reset
 alter vcode4 dc = 1.2
 tran 100p 2.85u 0 1n uic
@@ -45,16 +54,22 @@ end
 let const.period = tper / 4
 let const.d32 = ta32 - 2.5e-6
 print const.period const.d32
-* ---- 2. Six entries into tester mode in one transient. test's PWL (0 or 1.2 V, 100 ps edges):
-* from (0, 0), four corners an entry: rise at ton, fall at toff = ton + d32 + (k/5 - 0.5) periods.
+* ---- 2. Three entries into tester mode in one transient. test's PWL (0 or 1.2 V, 100 ps edges):
+* from (0, 0), four corners an entry: rise at ton, fall at toff = ton + d32 + (j/5 - 0.5)
+* periods, j = 2k + half - 1 for the run's k = 0, 1, 2.
 setplot const
-let share = vector(6) / 5 - 0.5
-let pwt = vector(50) * 0
+let hv = @vpar[dc]
+if hv <> 1 & hv <> 2
+  echo Error: half is neither 1 nor 2
+  quit
+end
+let share = (2 * vector(3) + hv - 1) / 5 - 0.5
+let pwt = vector(26) * 0
 let ton = 2.5e-6
 let toff = 0
 let b = 0
 let k = 0
-while k < 6
+while k < 3
   let toff = ton + d32 + share[k] * period
   let b = 2 + 8 * k
   let pwt[b] = ton

@@ -1,11 +1,13 @@
 * hawburstclock trim_steps bench: the core (bias, trim DAC and ring) at the corner's supply and
 * temperature. For each code 0, 1, .., 31 a transient starts from the operating point at that
 * code with the ring at rest (en low), enables the ring at 2 ns (100 ps edge through a kit
-* buffer) and measures 4 periods of a from its second rise (rising half-supply crossings).
+* buffer) and measures 2 periods of a from its second rise (rising half-supply crossings).
 * Figure: step_ratio, 31 values, each step's rise f(c+1) - f(c) over the nominal step
 * (f31 - f0) / 31; also f0_mhz and f31_mhz. Each transient's length is set from code 0's period
-* (2 ns + 6.3 periods, with f assumed >= f0 (1 + 0.55 c / 31)); each window is checked to end
-* within it. The deck sets no seed: signoff's mismatch samples (trim_step_mismatch) run this
+* (2 ns + 4.3 periods, with f assumed >= f0 (1 + 0.55 c / 31)); each window is checked to end
+* within it. Two periods in place of four: ratios within 0.0074 (0.003 rms) of the four-period
+* ones at typical with the core extracted, in three quarters of the time (doc/failures.md).
+* The deck sets no seed: signoff's mismatch samples (trim_step_mismatch) run this
 * same deck, and a run keeps its mismatch from one transient to the next.
 * Why an operating point for each code, not one transient stepping the code: in the drawn core
 * (extracted) a code step that switches many bits (15 to 16, 23 to 24) kicks vbp and vbn through
@@ -74,21 +76,21 @@ while c < 32
   alter vcode2 dc = $&const.b2
   alter vcode3 dc = $&const.b3
   alter vcode4 dc = $&const.b4
-  let tstop = 2e-9 + 6.3 / (f0est * (1 + 0.55 * c / 31))
+  let tstop = 2e-9 + 4.3 / (f0est * (1 + 0.55 * c / 31))
   tran 50p $&const.tstop
   let t2 = -1
-  let t6 = -1
+  let t4 = -1
   meas tran t2 when v(a)=$&const.vh rise=2
-  meas tran t6 when v(a)=$&const.vh rise=6
+  meas tran t4 when v(a)=$&const.vh rise=4
   if t2 <= 0
     echo Error: trim_steps: no second rise of a at code $&const.c
     quit
   end
-  if t6 <= t2
-    echo Error: trim_steps: no 4 periods at code $&const.c within its transient
+  if t4 <= t2
+    echo Error: trim_steps: no 2 periods at code $&const.c within its transient
     quit
   end
-  let const.fc[const.c] = 4 / (t6 - t2) / 1e6
+  let const.fc[const.c] = 2 / (t4 - t2) / 1e6
   destroy
   setplot const
   let c = c + 1
