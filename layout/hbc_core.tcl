@@ -513,8 +513,8 @@ proc ringslot {k} {
     set o [expr {$k == 0 ? "a" : ($k == 4 ? "b" : "o$k")}]
     # columns: {pmos nmos}, each {NAME W L D G S} or ""
     if {$k == 0} {
-        set c1 {{XMPB0 0.6 0.13 N0 N6 sp0} {XMNB0 0.3 0.13 N0 N6 x0}}
-        set c2 {{XMPA0 0.6 0.13 N0 en sp0} {XMNA0 0.3 0.13 x0 en sn0}}
+        set c1 {{XMPB0 0.6 0.13 N0 N6 sp0} {XMNB0 1 0.13 N0 N6 x0}}
+        set c2 {{XMPA0 0.6 0.13 N0 en sp0} {XMNA0 1 0.13 x0 en sn0}}
         set c4 {{} {XMNF0 1 0.13 sn0 start VSS}}
     } else {
         set c1 [list [list XMP$k 0.6 0.13 N$k N$km sp$k] [list XMN$k 0.3 0.13 N$k N$km sn$k]]

@@ -34,15 +34,16 @@ C {lab_pin.sym} -80 -270 0 0 {name=l0h lab=sp0}
 C {lab_pin.sym} -120 -240 0 0 {name=l0i lab=N6}
 C {lab_pin.sym} -80 -240 0 0 {name=l0j lab=VDD}
 C {lab_pin.sym} -80 -210 0 0 {name=l0k lab=N0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MNB0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MNB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l0l lab=N0}
 C {lab_pin.sym} -20 -150 0 0 {name=l0m lab=N6}
 C {lab_pin.sym} 20 -150 0 0 {name=l0n lab=VSS}
 C {lab_pin.sym} 20 -120 0 0 {name=l0o lab=x0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -90 0 0 {name=MNA0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -90 0 0 {name=MNA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -90 0 0 {name=l0p lab=en}
 C {lab_pin.sym} 20 -90 0 0 {name=l0q lab=VSS}
 C {lab_pin.sym} 20 -60 0 0 {name=l0r lab=sn0}
+T {NAND stack MNB0, MNA0 1u (was 0.3u): the burst's first N0 fall runs through both and the start pull-down, unstarved; at 0.3u that stack set most of en to a (latency 1.49 ns at slow_cold, extracted; 1.29 ns at 1u). In the running ring the starve device MNS0 still sets the current.} -300 60 0 0 0.2 0.2 {}
 T {start pull-down: on only while start is set (strobe to the first a-rise), so the burst's first N0 fall is not starved; the first ph1 pulse still spans four starved stages. 1u/0.13u: several times the starve device} -300 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -30 0 0 {name=MNF0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -30 0 0 {name=l0ff lab=start}
