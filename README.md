@@ -139,7 +139,12 @@ has been run of them, failures too, is in `doc/crossings.md`.
 - Rows: `signoff run` on the three configurations, from the figures that the benches print
   (schematic leaf cells with estimated wire loads, the core extracted). The measurement code
   (`benches/burst_measure.py`, the trim search) has its own tests in `tests/` (`make test`).
-- Layout: DRC_LINE
+- Layout: `signoff run signoff/core.toml` runs the kit's KLayout DRC deck on hbc_core (zero
+  errors) and Magic extraction with netgen LVS against the joined schematic (match). The kit's
+  latch-up tie rule and wide-line spacing rules are in that deck, and its log shows them run:
+  in the CI run of c281436 (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
+  rule LU.b") and back.log lines 354 to 379 (M1.e, M2.e, M3.e, M4.e, M5.e) and 415 to 430
+  (TM1.a, TM1.b, TM2.a, TM2.b, TM2.bR). The project keeps no second DRC script.
 - Planted faults, each a patch applied to a copy: `bias_resistor_half` (a bias resistor sized
   with half its squares, caught by trim_margin_low) and `dac_dump_switch_code` (a layout slip:
   the DAC's dump switches on the code lines, caught by LVS of hbc_core).

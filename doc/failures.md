@@ -242,3 +242,36 @@ estimated wire loads; no layout exists yet.
   second with six entries each 32.5 periods and more apart), drift 24 CPU-minutes in 18 runs;
   in all about 580 CPU-minutes, over 70 minutes on 8 cores even packed perfectly. The
   whole-circuit runs need `minutes` of 60 to 90 in signoff/hawburstclock.toml. Open (ci-time).
+
+- **CI time, second round (issue 6).** Aim: under 30 minutes; the run of c281436 took 96 min 36
+  s. What the time is: a whole-circuit transient costs about 1.3 s of CPU for each nanosecond
+  that the ring runs (about 300 accepted steps a period at gear, reltol 1e-4; 30% of the steps
+  rejected; about 5 ms a Newton iteration for the whole circuit's PSP devices) and about 15 ms
+  a step where it idles (a power-up to 2.5 us: 2,800 steps, 37 s). Measured on the CI run's own
+  decks at typical, one run alone on the machine. Attempts (commit 705cc3c):
+  1. KLU in place of Sparse 1.3 (`klu` in the configurations' options): trim_steps 187 s
+     against 223 s with the same ratios to the last digit; one trim transient 87 s against 99 s.
+     Taken. (Earlier, on the schematic, it changed nothing: attempt 7 above.)
+  2. trim_steps over 2 periods in place of 4 (each code still from its operating point): 141 s
+     against 187 s, ratios within 0.0074 of the 4-period ones (0.003 rms; typical, extracted).
+     Taken. The earlier 0.06 rms of attempt 4 came from the one-transient deck, where a code
+     step had not settled.
+  3. Burst bench with two strobes in place of three (each 32-cycle burst costs about 10,000
+     steps, a third of the run): 15.8 minutes against about 21 at typical (beside three other
+     runs); the supply current is now averaged over the first strobe period (66.72 uA against
+     66.73 over the second). Taken.
+  4. test_exit in two halves of three exits each (`at = {half = [1, 2]}`, two runs that go at
+     once), the first transient leaving tester mode 100 ns after entering it so that the ring
+     stops at the hold state instead of running on to 350 ns: 20.4 minutes a half at
+     slow_cold against 39 for the whole; pulses 32, 32, 64 and 32, 32, 64 a phase (the same six
+     results as before). Taken; about 10% more CPU in all (the first transient runs twice), but
+     the longest run is half as long.
+  5. Gear at reltol 1e-3 (largest step 10 ns): 'timestep too small' on vdd in the power-up of
+     one trim transient at typical. Not taken.
+  6. Largest step 10 ns in place of 1 ns where the circuit idles (reltol 1e-4): a power-up 22 s
+     against 37 s; not taken: the steps grown to about 1 ns were where the ss_cold crossing
+     stopped (above), and no crossing run has tried it.
+  Left: the locked rows alone are about 245 CPU-minutes (63 trim_steps runs of about 2.4
+  minutes, four burst runs of about 16, drift 22, trim 9), the project's whole-circuit rows about
+  180 more (burst_close three runs of about 20 minutes, test_exit six of about 20): over 50
+  minutes on 8 cores even packed perfectly. Open (ci-time), with the figure of the CI run.
