@@ -52,6 +52,8 @@ rhn hn_o 0 1g
 rhp hp_o 0 1g
 
 .control
+* ngspice's .noise does not run under KLU (the configurations' solver): Sparse 1.3 here.
+option sparse
 setplot const
 let vhalf = @vsup[dc] / 2
 let tper = 0
@@ -144,6 +146,10 @@ while k < length(fq)
   let k = k + 1
 end
 setplot const
+if sumn <= 0 | sump <= 0 | sumbn <= 0 | sumbp <= 0
+  echo Error: jitter: a noise analysis gave no spectrum
+  quit
+end
 let own_ps = 1e12 * sqrt(7 * (sumn / in0^2 + sump / ip0^2))
 let bias_ps = 1e12 * 0.5 * ((gmn / in0) * sqrt(sumbn) + (gmp / ip0) * sqrt(sumbp))
 let period_jitter_ps = sqrt(own_ps^2 + bias_ps^2)

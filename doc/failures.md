@@ -107,16 +107,25 @@ estimated wire loads; no layout exists yet.
   burst_close rows the same. Two resizes tried on the way (the decode NANDs at 1.6u to 1.8u, and
   two fingers on the wide devices) stopped ngspice with 'timestep too small' on vdd at the
   strobe's fall in the old trap fixture, and were not judged.
-- **Latency at slow_cold with the core extracted: 1.63 ns (open).** The burst bench at slow_cold
-  with the drawn core (signoff sim at 2ea0d37 with the latency resizing merged, old trap
-  fixture) gives start_n 0.344, en 0.462, a 1.232 and ph1 1.632 ns after the strobe's
+- **Latency at slow_cold with the core extracted: 1.63 ns, then 1.49 (mended by attempt 7
+  below).** The burst bench at slow_cold with the drawn core (signoff sim at 2ea0d37 with the
+  latency resizing merged, old trap fixture) gives start_n 0.344, en 0.462, a 1.232 and ph1 1.632 ns after the strobe's
   half-supply crossing, against 0.355, 0.424, 0.858 and 1.222 on the schematic: en to a grew by
   0.34 ns. Cause, from the extraction: ring node N0 carries 6.1 fF of wiring (the most of the
   seven; sp0 3.1 fF), and line a 9.6 fF (4.2 fF of it beside b, 3.0 fF beside code0), where
   1 fF and 2 fF were estimated; N0's first fall goes through stage 0's two series 0.3u NMOS,
-  which the start pull-down does not bypass. Candidates, not yet tried: stage 0's NAND stack
-  wider (the starve device still sets its periodic delay), a and b drawn apart from each other
-  and from the code lines, a shorter N0.
+  which the start pull-down does not bypass. Candidates: stage 0's NAND stack wider (the starve
+  device still sets its periodic delay), a and b drawn apart from each other and from the code
+  lines, a shorter N0.
+  7. Stage 0's NAND stack (MNB0, MNA0) wider, judged first on a latency deck (the burst
+  bench's fixture and the CI run's extracted core at slow_cold, code 20 held, one strobe from
+  power-up, 2.52 us; it gave 1.490 ns, as the CI run): 0.3u 1.490, 1u 1.289, 1.5u 1.268, 2u 1.262
+  ns (the extracted netlist's widths edited). Taken at 1u (beyond it the gain is small and N6
+  and en carry the extra gate). Drawn and extracted again (layout/hbc_core.tcl; DRC 0, LVS
+  match, `signoff run signoff/core.toml` at a9d79d8): 1.297 ns on the same deck, with start_n
+  0.365, en 0.436, a 0.899 ns. The mismatch sweep before it (705cc3c, stopped when this was
+  found) had read 1.505 and 1.504 ns, over the 1.5 ns limit, in two of its first three samples
+  at slow_cold: without the margin the row did not hold under mismatch.
 - **Start inverter too small.** Cause: its 0.3u PMOS drove the ring's start pull-down, the hold
   devices and 3 fF of wire, so start rose after en and the ring's first fall waited. Fix: 2u/0.5u.
 
@@ -271,7 +280,22 @@ estimated wire loads; no layout exists yet.
   6. Largest step 10 ns in place of 1 ns where the circuit idles (reltol 1e-4): a power-up 22 s
      against 37 s; not taken: the steps grown to about 1 ns were where the ss_cold crossing
      stopped (above), and no crossing run has tried it.
+  7. burst_close in one transient (a9d79d8): it pauses just before B's strobe (ngspice's stop
+     and resume), reads A's last ph2 rise and moves the fourth strobe's corners there, in place
+     of a separate single-strobe transient from power-up to find it. At slow_cold, on the circuit
+     before the ring change of attempt 7 (latency), the figures
+     are those of the two-transient bench (latency 1.488 to 1.490 ns, the drain strobe's 1.516
+     against 1.51, widths 0.988 to 1.028). Taken.
+  8. .ci/run starts the three configurations at once (core and crossings take a few minutes, the
+     large one's last runs leave cores idle). Taken.
   Left: the locked rows alone are about 245 CPU-minutes (63 trim_steps runs of about 2.4
   minutes, four burst runs of about 16, drift 22, trim 9), the project's whole-circuit rows about
   180 more (burst_close three runs of about 20 minutes, test_exit six of about 20): over 50
   minutes on 8 cores even packed perfectly. Open (ci-time), with the figure of the CI run.
+
+- **KLU stopped the jitter bench's noise analyses.** Cause: ngspice runs no .noise under KLU
+  ('Noise simulation is not (yet) supported with option KLU'), and the deck went on and printed
+  zeros; signoff read the stretch row period_jitter as not measured (CI run of 4152bbb). Fix:
+  benches/jitter.sp sets `option sparse` for itself and stops when a noise analysis leaves no
+  spectrum; 14.79 ps at typical, core extracted (`signoff sim signoff/hawburstclock.toml jitter
+  --corner typical` after the fix).
