@@ -28,7 +28,7 @@ or DLL. Each phase drives 250 fF.
   ring's vbn and vbp.
 - **hbc_ring**: starved NAND and six starved inverters; a = N0, b = N4 through equal tap buffers;
   a pull-down beside stage 0's starve device, on only while start is set, unstarves the
-  burst's first edge.
+  burst's first edge, and stage 0's NAND stack (1u) lets that first fall through quickly.
 - **hbc_phase**: ph1 = !a & b, ph2 = a & !b, two identical tapered drivers; cclk off a.
 - **hbc_counter** (16 x **hbc_dff**, hand-written SPICE): Johnson counter, 32 states.
 - **hbc_rclk**: rclk = q0 & test, the tester's clock (ring / 32).
@@ -66,7 +66,7 @@ empty: 100 um resistor strips and 20 um long units in rows); a folded floorplan 
 
 Figures with the core (bias, DAC, ring) **extracted** from its layout (Magic, wiring
 capacitance) and the other cells from their schematics (xschem netlists with estimated wire
-loads), all from one run: `.ci/run` on a clean clone of commit c281436 with an empty HOME,
+loads), all from one run: `.ci/run` on a clean clone of commit 4152bbb with an empty HOME,
 unless a cell says otherwise. CI's `signoff run` writes the full table in
 `build/signoff/hawburstclock/spec/table.md`. Each cell is the least to the greatest value
 printed at that corner.
@@ -74,36 +74,36 @@ printed at that corner.
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | burst_typical, burst_edges: rising edges a phase a strobe | 32 | 32 | 32 | 32 | met |
-| burst_full_width | 0.9 to 1.1 | 0.982 to 1.029 | 0.990 to 1.028 | 0.986 to 1.000 | met |
-| burst_after_stop | at most 0.1 | 9.7e-7 | 6.9e-7 | 7.3e-6 | met |
-| burst_latency (ns) | at most 1.5 | 0.784 | 1.489 to 1.490 | 0.505 | met; the 10% margin (1.35 ns) is not (pending latency-margin) |
-| latency parts (ns): start_n, en, a, ph1; strobe fall 10 to 90% | printed | 0.119, 0.164, 0.547, 0.784; 1.62 | 0.365, 0.435, 1.091, 1.490; 2.20 | 0.043, 0.074, 0.343, 0.505; 1.33 | printed only |
-| phase1_duty (%) | 20 to 34 | 26.3 to 27.0 | 26.6 to 27.1 | 26.1 to 26.2 | met |
-| phase_gap (ps) | at least 50 | 1275 | 1539 | 1280 | met |
-| supply_current (uA, typical only) | at most 150 | 66.7 | | | met |
-| trim_window (%) | at most 2 | 0.51 | 0.38 | 0.36 | met |
-| trim_margin_low (%) | at least 5 | 21.0 | 30.6 | 12.9 | met |
-| trim_margin_high (%) | at least 5 | 35.2 | 14.4 | 58.2 | met |
-| drift (%), worst of 6 points | at most 20 | 11.68 | 14.05 | 7.12 | met |
-| trim_step | 0.4 to 2 | 0.89 to 1.13 | 0.87 to 1.13 | 0.91 to 1.07 | met |
-| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.85 to 1.31 | 0.82 to 1.40 | 0.86 to 1.25 | met |
+| burst_full_width | 0.9 to 1.1 | 0.983 to 1.051 | 0.992 to 1.054 | 0.985 to 1.007 | met |
+| burst_after_stop | at most 0.1 | 8.9e-7 | 6.7e-7 | 7.0e-6 | met |
+| burst_latency (ns) | at most 1.5 | 0.683 to 0.684 | 1.296 to 1.297 | 0.437 | met, with the 10% margin (1.35 ns) |
+| latency parts (ns): start_n, en, a, ph1; strobe fall 10 to 90% | printed | 0.119, 0.165, 0.446, 0.684; 1.62 | 0.365, 0.436, 0.898, 1.297; 2.20 | 0.043, 0.074, 0.275, 0.437; 1.33 | printed only |
+| phase1_duty (%) | 20 to 34 | 25.9 to 27.1 | 26.6 to 27.6 | 25.4 to 25.6 | met |
+| phase_gap (ps) | at least 50 | 1418 | 1465 | 1454 | met |
+| supply_current (uA, typical only) | at most 150 | 66.8 | | | met |
+| trim_window (%) | at most 2 | 0.84 | 0.50 | 0.15 | met |
+| trim_margin_low (%) | at least 5 | 22.4 | 31.4 | 15.0 | met |
+| trim_margin_high (%) | at least 5 | 34.2 | 14.0 | 56.1 | met |
+| drift (%), worst of 6 points | at most 20 | 11.18 | 13.75 | 6.43 | met |
+| trim_step | 0.4 to 2 | 0.89 to 1.12 | 0.88 to 1.12 | 0.91 to 1.06 | met |
+| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.79 to 1.24 | 0.73 to 1.31 | 0.84 to 1.21 | met |
 | bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.23 / 0 | 1.32 / 0 | 1.13 / 0 | met |
 | bias_started (uA) | at least 1 | 3.44 | 2.75 | 4.30 | met |
-| bias_final_match (%) (project row) | at most 2 | 1.3e-6 | 2.2e-6 | 6.2e-7 | met |
+| bias_final_match (%) (project row) | at most 2 | 1.1e-6 | 3.2e-6 | 1.0e-6 | met |
 | burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
-| burst_close_latency (ns) (project row) | at most 1.5 | 0.783 to 0.784 | 1.488 to 1.490 | 0.505 | met; the 10% margin is not at slow_cold (pending latency-margin) |
-| burst_close_full_width (project row) | 0.9 to 1.1 | 0.983 to 1.030 | 0.988 to 1.028 | 0.986 to 1.000 | met |
-| test_exit_whole_bursts (project row), six exits around the hold cycle | 0 | 0 (32, 32, 32, 32, 64, 64 pulses a phase) | 0 (the same) | 0 (the same) | met |
-| test_exit_full_width (project row) | 0.9 to 1.1 | 0.994 to 1.002 | 0.990 to 1.004 | 0.991 to 1.001 | met |
+| burst_close_latency (ns) (project row) | at most 1.5 | 0.683 to 0.684 | 1.294 to 1.297 | 0.437 | met, with the 10% margin |
+| burst_close_full_width (project row) | 0.9 to 1.1 | 0.983 to 1.052 | 0.989 to 1.054 | 0.985 to 1.008 | met |
+| test_exit_whole_bursts (project row), six exits around the hold cycle, two runs of three | 0 | 0 (32, 32, 64 pulses a phase in each half) | 0 (the same) | 0 (the same) | met |
+| test_exit_full_width (project row) | 0.9 to 1.1 | 0.993 to 1.002 | 0.991 to 1.003 | 0.987 to 1.002 | met |
 | test_exit_after_stop (project row) | at most 0.1 | 2.2e-6 | 1.4e-6 | 8.4e-6 | met |
-| rest_timer_margin (project row, R13): timer / longest a-and-b overlap at code 0 | at least 1.5 | 1.92 (3.97 / 2.06 ns) | 1.72 (4.49 / 2.61 ns) | 2.11 (3.98 / 1.89 ns) | met |
-| crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.45 / 15.7 / 37.3; ff, res wcs: 0.40 / 31.6 / 26.7 | | | met (SIGNOFF PASS) |
-| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs: 2.35; ff, res wcs: 1.54 | | | met |
-| core.toml: core_trim_window (%), DRC, LVS | 2; 0 errors; match | 0.51 | 0.38 | 0.36 | met; DRC 0, LVS match, layout fault caught (SIGNOFF PASS) |
-| low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.83 ns, printed only) | | | met (stretch) |
-| period_jitter (stretch, ps) | at most 10 | 14.6 (estimate from .noise: bias 12.7, stages 7.3) | | | missed (stretch) |
+| rest_timer_margin (project row, R13): timer / longest a-and-b overlap at code 0 | at least 1.5 | 1.99 (3.97 / 2.00 ns) | 1.81 (4.49 / 2.48 ns) | 2.13 (3.98 / 1.87 ns) | met |
+| crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.85 / 16.4 / 37.5; ff, res wcs: 0.77 / 33.5 / 24.4 | | | met (SIGNOFF PASS) |
+| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs: 2.49; ff, res wcs: 1.56 | | | met |
+| core.toml: core_trim_window (%), DRC, LVS | 2; 0 errors; match | 0.83 | 0.50 | 0.15 | met; DRC 0, LVS match, layout fault caught (SIGNOFF PASS) |
+| low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.58 ns, printed only) | | | met (stretch) |
+| period_jitter (stretch, ps) | at most 10 | 14.8 (estimate from .noise: bias 12.8, stages 7.4; `signoff sim` at d8cd654: the CI run's bench ran no .noise under KLU, doc/failures.md) | | | missed (stretch) |
 | model_*, tester_*, reset_unknowns, flow_* | | not built yet | | | pending |
-| CI wall time (aim, not a row) | 30 min | 96 min 36 s on 8 cores | | | missed, pending (ci-time) |
+| CI wall time (aim, not a row) | 30 min | 101 min 45 s on 8 cores, with `make crossings` and `make mismatch` running on the same cores (doc/failures.md); 96 min 36 s alone at c281436 | | | missed, pending (ci-time) |
 
 The main job's plot, `doc/burst_typical.png` (typical, core extracted, the burst bench of the CI
 run above, drawn by `benches/plot_burst.py`): the first burst, and its first cycles.
@@ -142,8 +142,8 @@ has been run of them, failures too, is in `doc/crossings.md`.
 - Layout: `signoff run signoff/core.toml` runs the kit's KLayout DRC deck on hbc_core (zero
   errors) and Magic extraction with netgen LVS against the joined schematic (match). The kit's
   latch-up tie rule and wide-line spacing rules are in that deck, and its log shows them run:
-  in the CI run of c281436 (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
-  rule LU.b") and back.log lines 354 to 379 (M1.e, M2.e, M3.e, M4.e, M5.e) and 415 to 430
+  in the CI run of 4152bbb (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
+  rule LU.b") and back.log lines 354 to 379 (M1.e, M2.e, M3.e, M4.e, M5.e) and 415 to 428
   (TM1.a, TM1.b, TM2.a, TM2.b, TM2.bR). The project keeps no second DRC script.
 - Planted faults, each a patch applied to a copy: `bias_resistor_half` (a bias resistor sized
   with half its squares, caught by trim_margin_low) and `dac_dump_switch_code` (a layout slip:

@@ -291,7 +291,16 @@ estimated wire loads; no layout exists yet.
   Left: the locked rows alone are about 245 CPU-minutes (63 trim_steps runs of about 2.4
   minutes, four burst runs of about 16, drift 22, trim 9), the project's whole-circuit rows about
   180 more (burst_close three runs of about 20 minutes, test_exit six of about 20): over 50
-  minutes on 8 cores even packed perfectly. Open (ci-time), with the figure of the CI run.
+  minutes on 8 cores even packed perfectly. The clean-clone `.ci/run` of 4152bbb (with 1 to 8,
+  and the ring change of the latency's attempt 7) took 101 min 45 s, EXIT 0, but `make
+  crossings` and `make mismatch` ran on the same 8 cores for most of it (they were meant to
+  yield at nice 19; signoff's worker threads kept nice 0, so most of their runs did not): a
+  trim_steps run took 202 s against 141 alone. What the run shows besides: signoff starts the
+  runs in the order of the rows, the locked rows' 90 runs first, so the project's whole-circuit
+  rows started at 38.6 minutes; with test_exit in halves there were 10 long runs for 8
+  workers, and the last two test_exit halves waited for a slot (a second wave of about 20
+  minutes). Attempt 4 therefore lengthened CI where it meant to shorten it; with 8 workers the
+  long runs of the last wave must number 8 or fewer. Open (ci-time).
 
 - **KLU stopped the jitter bench's noise analyses.** Cause: ngspice runs no .noise under KLU
   ('Noise simulation is not (yet) supported with option KLU'), and the deck went on and printed
