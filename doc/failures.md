@@ -198,9 +198,15 @@ estimated wire loads; no layout exists yet.
 - **Stop at a strobe's fall (mismatch sample 1, slow_cold).** Cause: steps of 0.3 ns while the
   pin crossed the trigger's threshold. Fix: the strobe source holds 20 ps corners for 3 ns after
   each fall (benches/top_fixture.inc); the sample then ran through.
-- **Stop at ss, 1.08 V, -40 C (open).** Cause not found: burst and test_exit stop about 4 ns
-  after the ring stops, where the rest timer flips, with the step grown to 0.5 to 1 ns. One probe
-  with a largest step of 0.25 ns ran through (about 25% slower); not applied (pending).
+- **Stop at ss, 1.08 V, -40 C, then at ss with res and cap bcs (open).** Cause not found: burst
+  and test_exit stop about 4 ns after the ring stops, where the rest timer flips, with the step
+  grown to 0.5 to 1 ns. One probe with a largest step of 0.25 ns ran through (about 25% slower);
+  not applied. In make crossings at a9d79d8 (KLU, core extracted) ss_cold ran through (burst and
+  both test_exit halves), but test_exit half 1 at ss_res_bcs stopped the same way at 3.0717 us,
+  about 5 ns after the ring stopped at its second exit (doc/crossings.md; pending
+  crossings-rest_timer_stop). A breakpoint source in place of a smaller largest step (a PULSE of
+  0.25 ns period) was tried once in a toy RC deck: 14 time points in the 5 ns after it started,
+  where its corners alone would give 40, so it did not hold the step down there; not pursued.
 
 ## Sign-off run time (R7, the 30-minute aim)
 
@@ -308,3 +314,12 @@ estimated wire loads; no layout exists yet.
   benches/jitter.sp sets `option sparse` for itself and stops when a noise analysis leaves no
   spectrum; 14.79 ps at typical, core extracted (`signoff sim signoff/hawburstclock.toml jitter
   --corner typical` after the fix).
+
+- **Rest timer short at ff, 1.32 V, -40 C (open).** Figure: rest_timer_margin 1.25 against 1.5
+  (timer 2.62 ns, overlap 2.10 ns; make crossings at a9d79d8, core extracted). Cause: the timer
+  is a 0.15u/3u PMOS charging a 1u/1u MOS gate, fastest at ff, high supply and cold, while the
+  overlap of a and b at code 0 hardly moves; signoff/crossings.toml holds only the two passive
+  crossings, so CI did not see it. One probe, not applied: the PMOS 0.15u/4.2u (the sweep's
+  deck with its netlist edited) gave 1.77 there, the timer 6.11 ns at ss_cold and 8.85 ns at
+  ss_hot_low; the test latch's other benches (test_exit) not yet run with it. Pending
+  rest_timer-ff_cold_high.

@@ -23,6 +23,6 @@ the joined schematic.
 | R10 test_exit misses the latch | leave tester mode where the counter passes its hold state (the 32nd a-rise), six points from half a period before to half a period after | bench test_exit: a first transient finds d32 (test rising to the 32nd rise of a); then, in two runs at each corner (`at = {half = [1, 2]}`), one transient leaves tester mode at d32 - 0.5, -0.1 and +0.3 periods (half 1) or -0.3, +0.1 and +0.5 (half 2), each next entry 32.5 periods and 40 ns later so that a restart shows; rows test_exit_whole_bursts, test_exit_full_width, test_exit_after_stop | met, core extracted (CI run of 4152bbb, clean clone): at typical, slow_cold and fast_hot, each half gives 32, 32 and 64 pulses a phase: the exits at -0.5, -0.3, -0.1 and +0.1 periods stop the ring at the hold state (32), those at +0.3 and +0.5 after the next 32 (64), so the six straddle the hold cycle; widths 0.987 to 1.003, after the stop 8.4e-6 of the supply at most; at the crossings: doc/crossings.md |
 | R11 post step hid failures | the test_exit post step fails when any run fails and when there are not six runs | benches/burst_measure.py --tester --runs 3 on each half's table of three entries (two tables a corner); tests/test_burst_measure.py: test_tester_runs_wrong_number_fails (five runs for six), test_tester_runs_one_dead_run_fails (one run with no pulses), test_tester_mode_needs_the_test_column | met: the tests pass (make test); the table of a dead run fails as a whole |
 | R12 benches went on after a failed measure | burst, burst_close and test_exit quit on a failed measurement | reading the decks: every 'echo Error' line in benches/ is followed by quit (`grep -A1 'echo Error' benches/*.sp benches/*.inc` finds none that is not, at this commit) | met by reading; no run was made to fail on purpose |
-| R13 rest timer margin | print the timer's delay and the longest a-and-b overlap at each corner and crossing; ratio at least 1.5 as a row | bench rest_timer (hbc_ctrl with the core at code 0 and the phase block, test alone runs the ring; overlap_ns, timer_ns, margin); project rows rest_timer_margin (signoff/hawburstclock.toml, three corners) and crossing_rest_timer_margin (signoff/crossings.toml); also in sweeps/crossings.toml | met (CI run of 4152bbb (clean clone, core extracted, other cells schematic)): typical overlap 2.00 ns, timer 3.97 ns, margin 1.99; slow_cold 2.48 / 4.49 / 1.81; fast_hot 1.87 / 3.98 / 2.13; crossings.toml ss with res bcs 1.77 / 4.41 / 2.49, ff with res wcs 2.38 / 3.71 / 1.56; at the sweep's crossings: doc/crossings.md |
+| R13 rest timer margin | print the timer's delay and the longest a-and-b overlap at each corner and crossing; ratio at least 1.5 as a row | bench rest_timer (hbc_ctrl with the core at code 0 and the phase block, test alone runs the ring; overlap_ns, timer_ns, margin); project rows rest_timer_margin (signoff/hawburstclock.toml, three corners) and crossing_rest_timer_margin (signoff/crossings.toml); also in sweeps/crossings.toml | met at CI's corners and crossings.toml's two crossings (CI run of 4152bbb, clean clone, core extracted): typical overlap 2.00 ns, timer 3.97 ns, margin 1.99; slow_cold 2.48 / 4.49 / 1.81; fast_hot 1.87 / 3.98 / 2.13; ss with res bcs 1.77 / 4.41 / 2.49, ff with res wcs 2.38 / 3.71 / 1.56. **Missed at ff, 1.32 V, -40 C** in make crossings at a9d79d8: 2.10 / 2.62 / 1.25 (pending rest_timer-ff_cold_high; a longer timer PMOS probed, doc/failures.md); met at the other four sweep crossings (1.97 to 3.01) |
 | R14 README figures from a changed bench | re-run the figures from the committed benches, each naming its run | README results table | met: the README table's figures are from one run, the CI run of 4152bbb (clean clone, core extracted, other cells schematic), except the jitter estimate (signoff sim at d8cd654, named there) |
-| R15 benches stop away from the CI corners | integration settings chosen at the crossings; the trim part from a power-up ramp | benches/top_fixture.inc without its own trap .options line (the configuration's gear at reltol 1e-4 applies); the trim part from power-up (benches/trim_tester_mode.inc); the strobe source holds 20 ps corners for 3 ns after each fall; make crossings and make mismatch (sweeps/), doc/crossings.md | partly met, schematic (signoff sim at 437ddb8 to 1bf3063, doc/crossings.md): the burst ran through at five of six crossings with every row met, trim and startup at all six, test_exit at slow_cold and fast_hot; at ss, 1.08 V, -40 C burst and test_exit still stop where the rest timer flips (pending crossings-ss_cold); mismatch 2 of 8 samples run; the whole make targets not run, none with the core extracted (pending crossings-whole) |
+| R15 benches stop away from the CI corners | integration settings chosen at the crossings; the trim part from a power-up ramp | benches/top_fixture.inc without its own trap .options line (the configuration's gear at reltol 1e-4 applies); the trim part from power-up (benches/trim_tester_mode.inc); the strobe source holds 20 ps corners for 3 ns after each fall; make crossings and make mismatch (sweeps/), doc/crossings.md | partly met, core extracted (make crossings and make mismatch at a9d79d8, doc/crossings.md): burst, trim and startup met every row at all six crossings (the former ss_cold stop did not recur, KLU); test_exit met at five crossings and stopped in both halves at ss with res and cap bcs, 5 to 7 ns after a ring stop where the rest timer flips (pending crossings-rest_timer_stop); mismatch: 8 samples at slow_cold, every row met (latency 1.263 to 1.339 ns); both make targets ended SIGNOFF FAIL on that stop, on rest_timer_margin at ff_cold_high and on runs that timed out at the lowest CPU priority beside CI and were run again (pending crossings-whole) |
