@@ -10,8 +10,8 @@ hawburstclock test_exit: leaving tester mode where the counter passes its hold s
 *      take 160 ns or more), so the ring stops there and idles instead of running on.
 *   2. One transient enters tester mode three times, each from rest, and leaves it at d32 plus
 *      three of the six offsets -0.5, -0.3, -0.1, +0.1, +0.3 and +0.5 periods: half = 1 takes
-*      -0.5, -0.1 and +0.3, half = 2 the other three (the configuration runs both halves, as two
-*      runs that go at once). The latch passes test only at rest or in the ph2 window, so the
+*      -0.5, -0.1 and +0.3, half = 2 the other three (the configuration runs both halves, two
+*      runs, so that no single run is as long as all six exits). The latch passes test only at rest or in the ph2 window, so the
 *      ring stops at the counter's hold state after 32 or 64 cycles with whole pulses: every
 *      run gives a multiple of 32 pulses on each phase, all of full width, and nothing after the
 *      stop. The next entry (and the end of the record) comes 32.5 periods and 40 ns after the
