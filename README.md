@@ -99,7 +99,7 @@ printed at that corner.
 | rest_timer_margin (project row, R13): timer / longest a-and-b overlap at code 0 | at least 1.5 | 1.99 (3.97 / 2.00 ns) | 1.81 (4.49 / 2.48 ns) | 2.13 (3.98 / 1.87 ns) | met |
 | crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.85 / 16.4 / 37.5; ff, res wcs: 0.77 / 33.5 / 24.4 | | | met (SIGNOFF PASS) |
 | crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs: 2.49; ff, res wcs: 1.56 | | | met |
-| make crossings (outside CI, a9d79d8): rest_timer_margin at six crossings; test_exit | at least 1.5; 0 | 1.25 at ff, 1.32 V, -40 C, 1.56 to 3.01 at the others; test_exit stopped (ngspice) at ss with res and cap bcs, met at the other five | | | missed at ff_cold_high; test_exit open at ss_res_bcs (pending; doc/crossings.md) |
+| make crossings (outside CI, a9d79d8): rest_timer_margin at six crossings; test_exit | at least 1.5; 0 | 1.25 at ff, 1.32 V, -40 C, 1.56 to 3.01 at the others; test_exit stopped (ngspice) at ss with res and cap bcs (a probe with a 0.25 ns largest step ran it through, every row met), met at the other five | | | missed at ff_cold_high; test_exit open at ss_res_bcs (pending; doc/crossings.md) |
 | core.toml: core_trim_window (%), DRC, LVS | 2; 0 errors; match | 0.83 | 0.50 | 0.15 | met; DRC 0, LVS match, layout fault caught (SIGNOFF PASS) |
 | low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.58 ns, printed only) | | | met (stretch) |
 | period_jitter (stretch, ps) | at most 10 | 14.8 (estimate from .noise: bias 12.8, stages 7.4; `signoff sim` at d8cd654: the CI run's bench ran no .noise under KLU, doc/failures.md) | | | missed (stretch) |

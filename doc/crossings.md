@@ -105,6 +105,13 @@ From the sweep: two runs a crossing (half 1: exits at d32 - 0.5, - 0.1, + 0.3 pe
 | ss_res_bcs | 5.510 | 174.9 | stopped; stopped | | | | **stopped** in both halves: 'timestep too small' on vdd at 3.0717 us (half 1) and 2.6803 us (half 2), about 5 and 7 ns after the ring stopped at an exit (d32 - 0.1 and - 0.3 periods), where the rest timer flips |
 | ff_res_wcs | 6.409 | 203.4 | 32, 32, 64; 32, 32, 64 | 0.991 to 1.003 | 2.8e-6 | 1466 | every row met |
 
+ss_res_bcs, probed after the sweep: the two halves' run decks copied with the second
+transient's largest step 0.25 ns in place of 1 ns (`ngspice -b run.sp`, alone, then
+benches/burst_measure.py --tester --runs 3 on each record): both ran through, 32, 32 and 64
+pulses a phase in each half, widths 0.994 to 1.003, after the stops 2.0e-6 of the supply at
+most, gap 1128 ps: every test_exit row met, in about 26 minutes a half against about 22. Not
+applied to the benches (no CI run with it; pending crossings-rest_timer_stop).
+
 In each half the exits before the 32nd rise of a and the one just after it (+0.1) stop the ring
 at that hold state (32 pulses); those at +0.3 and +0.5 periods come after the counter has left
 it, and the ring runs to the next (64): the six points straddle the hold cycle, every pulse is

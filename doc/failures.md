@@ -207,6 +207,9 @@ estimated wire loads; no layout exists yet.
   crossings-rest_timer_stop). A breakpoint source in place of a smaller largest step (a PULSE of
   0.25 ns period) was tried once in a toy RC deck: 14 time points in the 5 ns after it started,
   where its corners alone would give 40, so it did not hold the step down there; not pursued.
+  A probe with the largest step 0.25 ns in test_exit's second transient (both ss_res_bcs run
+  decks copied) ran both halves through with every test_exit row met, about 18% longer a run;
+  not applied, as no CI run has tried it (doc/crossings.md).
 
 ## Sign-off run time (R7, the 30-minute aim)
 

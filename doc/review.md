@@ -25,4 +25,4 @@ the joined schematic.
 | R12 benches went on after a failed measure | burst, burst_close and test_exit quit on a failed measurement | reading the decks: every 'echo Error' line in benches/ is followed by quit (`grep -A1 'echo Error' benches/*.sp benches/*.inc` finds none that is not, at this commit) | met by reading; no run was made to fail on purpose |
 | R13 rest timer margin | print the timer's delay and the longest a-and-b overlap at each corner and crossing; ratio at least 1.5 as a row | bench rest_timer (hbc_ctrl with the core at code 0 and the phase block, test alone runs the ring; overlap_ns, timer_ns, margin); project rows rest_timer_margin (signoff/hawburstclock.toml, three corners) and crossing_rest_timer_margin (signoff/crossings.toml); also in sweeps/crossings.toml | met at CI's corners and crossings.toml's two crossings (CI run of 4152bbb, clean clone, core extracted): typical overlap 2.00 ns, timer 3.97 ns, margin 1.99; slow_cold 2.48 / 4.49 / 1.81; fast_hot 1.87 / 3.98 / 2.13; ss with res bcs 1.77 / 4.41 / 2.49, ff with res wcs 2.38 / 3.71 / 1.56. **Missed at ff, 1.32 V, -40 C** in make crossings at a9d79d8: 2.10 / 2.62 / 1.25 (pending rest_timer-ff_cold_high; a longer timer PMOS probed, doc/failures.md); met at the other four sweep crossings (1.97 to 3.01) |
 | R14 README figures from a changed bench | re-run the figures from the committed benches, each naming its run | README results table | met: the README table's figures are from one run, the CI run of 4152bbb (clean clone, core extracted, other cells schematic), except the jitter estimate (signoff sim at d8cd654, named there) |
-| R15 benches stop away from the CI corners | integration settings chosen at the crossings; the trim part from a power-up ramp | benches/top_fixture.inc without its own trap .options line (the configuration's gear at reltol 1e-4 applies); the trim part from power-up (benches/trim_tester_mode.inc); the strobe source holds 20 ps corners for 3 ns after each fall; make crossings and make mismatch (sweeps/), doc/crossings.md | partly met, core extracted (make crossings and make mismatch at a9d79d8, doc/crossings.md): burst, trim and startup met every row at all six crossings (the former ss_cold stop did not recur, KLU); test_exit met at five crossings and stopped in both halves at ss with res and cap bcs, 5 to 7 ns after a ring stop where the rest timer flips (pending crossings-rest_timer_stop); mismatch: 8 samples at slow_cold, every row met (latency 1.263 to 1.339 ns); both make targets ended SIGNOFF FAIL on that stop, on rest_timer_margin at ff_cold_high and on runs that timed out at the lowest CPU priority beside CI and were run again (pending crossings-whole) |
+| R15 benches stop away from the CI corners | integration settings chosen at the crossings; the trim part from a power-up ramp | benches/top_fixture.inc without its own trap .options line (the configuration's gear at reltol 1e-4 applies); the trim part from power-up (benches/trim_tester_mode.inc); the strobe source holds 20 ps corners for 3 ns after each fall; make crossings and make mismatch (sweeps/), doc/crossings.md | partly met, core extracted (make crossings and make mismatch at a9d79d8, doc/crossings.md): burst, trim and startup met every row at all six crossings (the former ss_cold stop did not recur, KLU); test_exit met at five crossings and stopped in both halves at ss with res and cap bcs, 5 to 7 ns after a ring stop where the rest timer flips (a probe with a 0.25 ns largest step ran both through with every row met, not applied; pending crossings-rest_timer_stop); mismatch: 8 samples at slow_cold, every row met (latency 1.263 to 1.339 ns); both make targets ended SIGNOFF FAIL on that stop, on rest_timer_margin at ff_cold_high and on runs that timed out at the lowest CPU priority beside CI and were run again (pending crossings-whole) |
