@@ -29,10 +29,12 @@ What the whole commands did not finish, and how it was made up:
   (build/crossings_trim) and `signoff sim sweeps/mismatch.toml burst --samples 3 -j 3`
   (build/mismatch_1to3; samples 1 to 3, the same fixed seeds). The trim at ff_res_wcs, which
   started later, ran in the sweep itself.
-- **test_exit stopped at ss_res_bcs** (half 1): 'timestep too small' on vdd at 3.0717 us, about 5
-  ns after the ring stopped at the second exit (d32 - 0.1 period), where the test latch's rest
-  timer flips: the stop that the old record met at ss_cold (below). Open (pending
-  crossings-rest_timer_stop).
+- **test_exit stopped at ss_res_bcs** in both halves: 'timestep too small' on vdd at 3.0717 us
+  (half 1) and 2.6803 us (half 2), 5 to 7 ns after the ring stopped at an exit, where the test
+  latch's rest timer flips: the stop that the old record met at ss_cold (below). Open (pending
+  crossings-rest_timer_stop; a probe with a 0.25 ns largest step ran both through).
+- **rest_timer_margin missed at ff_cold_high**: 1.25 against 1.5 (Rest timer, below; pending
+  rest_timer-ff_cold_high).
 
 ## Crossings
 
@@ -175,4 +177,5 @@ limit and within 1.35 ns. The widest first or last pulse is 1.062 of the median 
   stopped about 4 ns after the ring stopped, where the rest timer flips, with the step grown to
   0.5 to 1 ns and Newton failing at every cut down to 1e-21 s; a probe with a largest step of
   0.25 ns ran the burst through. In this record ss_cold ran through (burst and both test_exit
-  halves, seven ring stops), but the same stop came at ss_res_bcs (above): not mended.
+  halves: ten ring stops with the rest timer's flip after each), but the same stop came at
+  ss_res_bcs (above): not mended; a probe with a 0.25 ns largest step ran it through there.
