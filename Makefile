@@ -58,7 +58,7 @@ burst: setup netlists
 	@mkdir -p build
 	signoff sim signoff/hawburstclock.toml burst --corner typical --out build/burst; status=$$?; \
 	$(PYTHON) benches/plot_burst.py build/burst/spec/burst/typical/burst.dat build/burst_typical.png \
-	  --title "hawburstclock: burst at typical (tt, 1.2 V, 27 C), schematic, make burst" && \
+	  --title "hawburstclock: burst at typical (tt, 1.2 V, 27 C), core extracted, other cells schematic" && \
 	echo "plot: build/burst_typical.png"; exit $$status
 
 # The project's own tests: measurement code on signals with known answers.

@@ -39,29 +39,6 @@ ngspice decks in `benches/`. `doc/` holds the review table (`doc/review.md`), th
 failures met (`doc/failures.md`), the runs at the crossings and under mismatch
 (`doc/crossings.md`) and the second review's cases (`doc/design_review.rst`).
 
-## The drawn core
-
-hbc_core (bias, trim DAC and ring) is drawn by a Magic Tcl script on the kit's device generators,
-`layout/hbc_core.tcl`, with hbc_bias, hbc_dac and hbc_ring as sub-cells; `make netlists` builds
-its GDS (`build/layout/hbc_core.gds`, never committed; `layout/extblock.py` adds the EXTBlock
-layer that Magic leaves off the rppd) and its schematic for LVS, the three leaf netlists and
-`spice/hbc_core.spice` joined without their estimated wire loads (`build/core/hbc_core.spice`).
-Matching: the DAC's 31 code units and 24 base units in one 4 x 14 array, point-symmetric about
-its centre, with a dummy at both ends of every row, each code unit with its switch pair beside
-it; the bias pair (1:8) as 18 equal units interdigitated with end dummies, its rsil folded as
-25 strips with a dummy strip at each end, the DAC's rppd as 20 strips; the seven ring stages in
-equal slots of one row pair, every tap buffer alike in its slot; nbias on the track next to
-each DAC row with a VSS track beside it as a shield; substrate ties along every device run.
-Every configuration lists hbc_core in place of its three leaves and simulates it from Magic's
-extraction (`parasitics = "c"`); `signoff/core.toml` (kind analog) judges it alone: DRC in the
-kit's KLayout deck, LVS by Magic and netgen, and the trim row on the extracted core.
-`doc/hbc_core_layout.png` is made by `make layout-png` (`layout/plot_layout.py`, KLayout).
-
-![hbc_core layout](doc/hbc_core_layout.png)
-
-The drawn core is larger than it needs to be (about 132,000 um2 of bounding box, mostly
-empty: 100 um resistor strips and 20 um long units in rows); a folded floorplan is open.
-
 ## Results
 
 Figures with the core (bias, DAC, ring) **extracted** from its layout (Magic, wiring
@@ -110,6 +87,29 @@ The main job's plot, `doc/burst_typical.png` (typical, core extracted, the burst
 run above, drawn by `benches/plot_burst.py`): the first burst, and its first cycles.
 
 ![burst at typical](doc/burst_typical.png)
+
+## The drawn core
+
+hbc_core (bias, trim DAC and ring) is drawn by a Magic Tcl script on the kit's device generators,
+`layout/hbc_core.tcl`, with hbc_bias, hbc_dac and hbc_ring as sub-cells; `make netlists` builds
+its GDS (`build/layout/hbc_core.gds`, never committed; `layout/extblock.py` adds the EXTBlock
+layer that Magic leaves off the rppd) and its schematic for LVS, the three leaf netlists and
+`spice/hbc_core.spice` joined without their estimated wire loads (`build/core/hbc_core.spice`).
+Matching: the DAC's 31 code units and 24 base units in one 4 x 14 array, point-symmetric about
+its centre, with a dummy at both ends of every row, each code unit with its switch pair beside
+it; the bias pair (1:8) as 18 equal units interdigitated with end dummies, its rsil folded as
+25 strips with a dummy strip at each end, the DAC's rppd as 20 strips; the seven ring stages in
+equal slots of one row pair, every tap buffer alike in its slot; nbias on the track next to
+each DAC row with a VSS track beside it as a shield; substrate ties along every device run.
+Every configuration lists hbc_core in place of its three leaves and simulates it from Magic's
+extraction (`parasitics = "c"`); `signoff/core.toml` (kind analog) judges it alone: DRC in the
+kit's KLayout deck, LVS by Magic and netgen, and the trim row on the extracted core.
+`doc/hbc_core_layout.png` is made by `make layout-png` (`layout/plot_layout.py`, KLayout).
+
+![hbc_core layout](doc/hbc_core_layout.png)
+
+The drawn core is larger than it needs to be (about 132,000 um2 of bounding box, mostly
+empty: 100 um resistor strips and 20 um long units in rows); a folded floorplan is open.
 
 ## The two commands
 
