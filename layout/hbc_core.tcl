@@ -65,7 +65,7 @@ proc labels_of {def} {
     set bb [box values]
     set res [list bbox [list 0 0 [expr {[lindex $bb 2] - [lindex $bb 0]}] \
                                 [expr {[lindex $bb 3] - [lindex $bb 1]}]]]
-    foreach lab {D G S R1 R2 C1 C2} {
+    foreach lab {D G S R1 R2 C1 C2 D1} {
         box values -999um -999um -999um -999um
         catch {findlabel $lab}
         set b [box values]
@@ -112,7 +112,8 @@ proc place {name x y} {
 # A row element is one of
 #   {n NAME W L D G S}  nmos (lv)     {p NAME W L D G S}  pmos (lv)
 #   {rsil NAME W L TOP BOTTOM}, {rppd ...}  one resistor strip, terminals at top and bottom
-#   {gap UM}  empty space
+#   {dant NAME NET}  the kit's antenna diode (dantenna, 0.45u x 0.45u) on NET, in an nmos run
+#   {gap UM}  empty space    {align X}  empty space up to x = X
 # A dummy has every terminal on VSS (nmos, resistor) or VDD (pmos). D and S rise to the channel
 # above the row, G falls to the one below; a resistor's top rises, its bottom falls.
 proc mosparams {w l} {
@@ -120,6 +121,9 @@ proc mosparams {w l} {
 }
 proc resparams {w l} {
     return [list w $w l $l m 1 nx 1 guard 0 bar 0 vias 0 doports 1]
+}
+proc diodeparams {} {
+    return [list w 0.45 l 0.45 nx 1 ny 1 doports 1]
 }
 
 # Make a row's devices and find their x places; nothing is final in y yet.
@@ -136,10 +140,12 @@ proc rowprep {elems} {
     foreach e $elems {
         set kind [lindex $e 0]
         if {$kind eq "gap"} {set x [expr {$x + [lindex $e 1]}]; continue}
+        if {$kind eq "align"} {set x [expr {max($x, [lindex $e 1])}]; continue}
         set name [lindex $e 1]
         switch $kind {
             n {set d [make $name sg13_lv_nmos [mosparams [lindex $e 2] [lindex $e 3]]]}
             p {set d [make $name sg13_lv_pmos [mosparams [lindex $e 2] [lindex $e 3]]]}
+            dant {set d [make $name dantenna [diodeparams]]}
             default {set d [make $name $kind [resparams [lindex $e 2] [lindex $e 3]]]}
         }
         lassign $d - - wd ht lab
@@ -157,6 +163,11 @@ proc rowprep {elems} {
                 lassign [dict get $lab $ln] lx ly
                 lappend $side [list $net [expr {$x + $lx}] $ly 0.3]
             }
+        } elseif {$kind eq "dant"} {
+            # the diode's own via1 sits on its centre inside the substrate ring's Metal1: the
+            # terminal leaves on Metal2 (the ring ties to the substrate, VSS)
+            lassign [dict get $lab D1] lx ly
+            lappend dn [list [lindex $e 2] [expr {$x + $lx}] $ly m2]
         } else {
             foreach {ln net side} [list R1 [lindex $e 4] up R2 [lindex $e 5] dn] {
                 lassign [dict get $lab $ln] lx ly
@@ -269,6 +280,12 @@ proc drawchan {terms packed ybase dir yvia} {
         lassign $t net x yl mw
         set x [g $x]
         set ty [expr {$ybase + $dir * 0.5 * [lindex [dict get $res $net] 0]}]
+        if {$mw eq "m2"} {
+            if {$dir > 0} {paintr metal2 [expr {$x - 0.1}] $yl [expr {$x + 0.1}] $ty} \
+            else {paintr metal2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $yl}
+            via 2 $x $ty
+            continue
+        }
         if {$mw eq "tie"} {
             set vy $yl
         } else {
@@ -461,6 +478,7 @@ lappend rows [rseries XRV rppd 20 0.5 100 vbp VSS]
 lappend rows {
     {n XMVN 0.25 0.5 vbn vbn VSS} {n XMIN0 0.15 0.13 codeb0 code0 VSS} {n XMIN1 0.15 0.13 codeb1 code1 VSS}
     {n XMIN2 0.15 0.13 codeb2 code2 VSS} {n XMIN3 0.15 0.13 codeb3 code3 VSS} {n XMIN4 0.15 0.13 codeb4 code4 VSS}
+    {dant XDA0_0 code0} {dant XDA1_0 code1} {dant XDA2_0 code2} {dant XDA3_0 code3} {dant XDA4_0 code4}
     {p XMVP 1 0.5 vbp vbp VDD} {p XMVM 0.5 0.5 vbn vbp VDD} {p XMVD 1 0.5 dump dump VDD}
     {p XMIP0 0.3 0.13 codeb0 code0 VDD} {p XMIP1 0.3 0.13 codeb1 code1 VDD} {p XMIP2 0.3 0.13 codeb2 code2 VDD}
     {p XMIP3 0.3 0.13 codeb3 code3 VDD} {p XMIP4 0.3 0.13 codeb4 code4 VDD}
@@ -475,8 +493,18 @@ foreach c [lreverse [lindex $half 1]] {lappend mirror [expr {$c eq "0" ? "X" : $
 lappend grid $mirror [lreverse [lindex $half 0]]
 array set nunit {0 0 1 0 2 0 3 0 4 0 B 0 X 0}
 set ndummy 0
+set nrow 0
 foreach line $grid {
-    set r [list [list n XMUD[incr ndummy] 0.5 20 VSS VSS VSS] {gap 2.82}]
+    # The code lines reach only gates here (switches and, in the row below, the code
+    # inverters), and each row's Metal3 track joins the others only on the Metal4 spine: the
+    # kit's antenna diode on every code track of the row, where it enters from the spine.
+    # The diodes take the same width in every row, so that the array's columns stay aligned.
+    incr nrow
+    set r {}
+    foreach c {0 1 2 3 4} {
+        if {[lsearch $line $c] >= 0} {lappend r [list dant XDA${c}_$nrow code$c]}
+    }
+    lappend r {align 14.0} [list n XMUD[incr ndummy] 0.5 20 VSS VSS VSS] {gap 2.82}
     foreach c $line {
         set k [incr nunit($c)]
         switch $c {
@@ -805,12 +833,35 @@ foreach {leafcell h ylist} $leaves {
     set yoff [expr {$yoff + $h + 2.0}]
 }
 set ytopall $yoff
+
+# en and start reach only gates inside the core (stage 0's NAND input and its start
+# pull-down): the kit's antenna diode on each, above the ring, on a Metal3 track to its spine.
+# en's diode sits right of the spines and start's left of them, so that the two tracks do not
+# run side by side (start is set while en rises).
+set xleft [expr {$spinex([lindex $spinenets end]) - 4.0}]
+foreach net {en start} xdio [list 2.0 $xleft] dy {1.0 1.8} {
+    set yt [g [expr {$ytopall + $dy}]]
+    set ydio [expr {$ytopall + 2.6}]
+    lassign [make XDA_$net dantenna [diodeparams]] - - wd ht lab
+    place XDA_$net $xdio $ydio
+    lassign [dict get $lab D1] lx ly
+    set cx [g [expr {$xdio + $lx}]]
+    paintr metal2 [expr {$cx - 0.1}] $yt [expr {$cx + 0.1}] [expr {$ydio + $ly}]
+    via 2 $cx $yt
+    set xa [expr {min($spinex($net), $cx)}]
+    set xb [expr {max($spinex($net), $cx)}]
+    paintr metal3 [expr {$xa - 0.25}] [expr {$yt - 0.1}] [expr {$xb + 0.25}] [expr {$yt + 0.1}]
+    via 3 $spinex($net) $yt
+    lassign [dict get $spans $net] a b
+    dict set spans $net [list $a [expr {max($b, $yt)}]]
+}
+
 set idx 0
 foreach net $spinenets {
     set x $spinex($net)
     if {![dict exists $spans $net]} continue
     lassign [dict get $spans $net] a b
-    if {[lsearch $ports $net] >= 0} {set b $ytopall}
+    if {[lsearch $ports $net] >= 0} {set b [expr {max($b, $ytopall)}]}
     paintr metal4 [expr {$x - 0.1}] [expr {$a - 0.1}] [expr {$x + 0.1}] [expr {$b + 0.1}]
     rect [expr {$x - 0.1}] [expr {$b - 0.4}] [expr {$x + 0.1}] [expr {$b + 0.1}]
     label $net c metal4
