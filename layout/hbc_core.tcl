@@ -65,7 +65,7 @@ proc labels_of {def} {
     set bb [box values]
     set res [list bbox [list 0 0 [expr {[lindex $bb 2] - [lindex $bb 0]}] \
                                 [expr {[lindex $bb 3] - [lindex $bb 1]}]]]
-    foreach lab {D G S R1 R2 C1 C2 D1} {
+    foreach lab {D G S R1 R2 C1 C2 D1 D2} {
         box values -999um -999um -999um -999um
         catch {findlabel $lab}
         set b [box values]
@@ -112,7 +112,8 @@ proc place {name x y} {
 # A row element is one of
 #   {n NAME W L D G S}  nmos (lv)     {p NAME W L D G S}  pmos (lv)
 #   {rsil NAME W L TOP BOTTOM}, {rppd ...}  one resistor strip, terminals at top and bottom
-#   {dant NAME NET}  the kit's antenna diode (dantenna, 0.45u x 0.45u) on NET, in an nmos run
+#   {dpant NAME NET}  the kit's antenna diode (dpantenna, 0.45u x 0.45u) from NET to its own
+#                     NWell on VDD, in an nmos run
 #   {gap UM}  empty space    {align X}  empty space up to x = X
 # A dummy has every terminal on VSS (nmos, resistor) or VDD (pmos). D and S rise to the channel
 # above the row, G falls to the one below; a resistor's top rises, its bottom falls.
@@ -145,7 +146,7 @@ proc rowprep {elems} {
         switch $kind {
             n {set d [make $name sg13_lv_nmos [mosparams [lindex $e 2] [lindex $e 3]]]}
             p {set d [make $name sg13_lv_pmos [mosparams [lindex $e 2] [lindex $e 3]]]}
-            dant {set d [make $name dantenna [diodeparams]]}
+            dpant {set d [make $name dpantenna [diodeparams]]}
             default {set d [make $name $kind [resparams [lindex $e 2] [lindex $e 3]]]}
         }
         lassign $d - - wd ht lab
@@ -163,19 +164,22 @@ proc rowprep {elems} {
                 lassign [dict get $lab $ln] lx ly
                 lappend $side [list $net [expr {$x + $lx}] $ly 0.3]
             }
-        } elseif {$kind eq "dant"} {
-            # the diode's own via1 sits on its centre inside the substrate ring's Metal1: the
-            # terminal leaves on Metal2 (the ring ties to the substrate, VSS)
+        } elseif {$kind eq "dpant"} {
+            # the diode's own via1 sits on its centre, inside its n-tap ring: the terminal leaves
+            # on Metal2; the ring (the NWell) falls to VDD in Metal1 beside it
             lassign [dict get $lab D1] lx ly
             lappend dn [list [lindex $e 2] [expr {$x + $lx}] $ly m2]
+            lassign [dict get $lab D2] lx ly
+            lappend dn [list VDD [expr {$x + $lx + 0.5}] $ly 0.3]
         } else {
             foreach {ln net side} [list R1 [lindex $e 4] up R2 [lindex $e 5] dn] {
                 lassign [dict get $lab $ln] lx ly
                 lappend $side [list $net [expr {$x + $lx}] $ly 0.46]
             }
         }
-        # rppd: its outline is the poly alone; EXTBlock and SalBlock reach 0.2 um further
-        set x [expr {$x + $wd + ($kind eq "rppd" ? 1.0 : 0.6)}]
+        # rppd: its outline is the poly alone; EXTBlock and SalBlock reach 0.2 um further.
+        # dpantenna: its outline is its NWell, and two NWells keep 0.62 um apart (NW.b)
+        set x [expr {$x + $wd + ($kind in {rppd dpant} ? 1.0 : 0.6)}]
     }
     if {$cur ne ""} {lappend runs $cur}
     foreach r $runs {
@@ -478,7 +482,7 @@ lappend rows [rseries XRV rppd 20 0.5 100 vbp VSS]
 lappend rows {
     {n XMVN 0.25 0.5 vbn vbn VSS} {n XMIN0 0.15 0.13 codeb0 code0 VSS} {n XMIN1 0.15 0.13 codeb1 code1 VSS}
     {n XMIN2 0.15 0.13 codeb2 code2 VSS} {n XMIN3 0.15 0.13 codeb3 code3 VSS} {n XMIN4 0.15 0.13 codeb4 code4 VSS}
-    {dant XDA0_0 code0} {dant XDA1_0 code1} {dant XDA2_0 code2} {dant XDA3_0 code3} {dant XDA4_0 code4}
+    {dpant XDA0_0 code0} {dpant XDA1_0 code1} {dpant XDA2_0 code2} {dpant XDA3_0 code3} {dpant XDA4_0 code4}
     {p XMVP 1 0.5 vbp vbp VDD} {p XMVM 0.5 0.5 vbn vbp VDD} {p XMVD 1 0.5 dump dump VDD}
     {p XMIP0 0.3 0.13 codeb0 code0 VDD} {p XMIP1 0.3 0.13 codeb1 code1 VDD} {p XMIP2 0.3 0.13 codeb2 code2 VDD}
     {p XMIP3 0.3 0.13 codeb3 code3 VDD} {p XMIP4 0.3 0.13 codeb4 code4 VDD}
@@ -502,9 +506,9 @@ foreach line $grid {
     incr nrow
     set r {}
     foreach c {0 1 2 3 4} {
-        if {[lsearch $line $c] >= 0} {lappend r [list dant XDA${c}_$nrow code$c]}
+        if {[lsearch $line $c] >= 0} {lappend r [list dpant XDA${c}_$nrow code$c]}
     }
-    lappend r {align 14.0} [list n XMUD[incr ndummy] 0.5 20 VSS VSS VSS] {gap 2.82}
+    lappend r {align 16.0} [list n XMUD[incr ndummy] 0.5 20 VSS VSS VSS] {gap 2.82}
     foreach c $line {
         set k [incr nunit($c)]
         switch $c {
@@ -835,14 +839,17 @@ foreach {leafcell h ylist} $leaves {
 set ytopall $yoff
 
 # en and start reach only gates inside the core (stage 0's NAND input and its start
-# pull-down): the kit's antenna diode on each, above the ring, on a Metal3 track to its spine.
+# pull-down): the kit's antenna diode on each, above the ring. Each diode's terminal drops on
+# Metal2 to its own Metal3 track to its spine, and its n-tap ring in Metal1 to a VDD track.
 # en's diode sits right of the spines and start's left of them, so that the two tracks do not
 # run side by side (start is set while en rises).
 set xleft [expr {$spinex([lindex $spinenets end]) - 4.0}]
+set yvdd [g [expr {$ytopall + 2.6}]]
+set ydio [expr {$ytopall + 3.4}]
+set vddx {}
 foreach net {en start} xdio [list 2.0 $xleft] dy {1.0 1.8} {
     set yt [g [expr {$ytopall + $dy}]]
-    set ydio [expr {$ytopall + 2.6}]
-    lassign [make XDA_$net dantenna [diodeparams]] - - wd ht lab
+    lassign [make XDA_$net dpantenna [diodeparams]] - - wd ht lab
     place XDA_$net $xdio $ydio
     lassign [dict get $lab D1] lx ly
     set cx [g [expr {$xdio + $lx}]]
@@ -854,7 +861,22 @@ foreach net {en start} xdio [list 2.0 $xleft] dy {1.0 1.8} {
     via 3 $spinex($net) $yt
     lassign [dict get $spans $net] a b
     dict set spans $net [list $a [expr {max($b, $yt)}]]
+    # the ring: Metal1 from its lower side down to a via1, Metal2 on to the VDD track
+    lassign [dict get $lab D2] lx ly
+    set rx [g [expr {$xdio + $lx + 0.5}]]
+    set vy [g [expr {$yvdd + 0.45}]]
+    paintr metal1 [expr {$rx - 0.15}] [expr {$vy - 0.15}] [expr {$rx + 0.15}] [expr {$ydio + $ly}]
+    via 1 $rx $vy
+    paintr metal2 [expr {$rx - 0.1}] $yvdd [expr {$rx + 0.1}] $vy
+    via 2 $rx $yvdd
+    lappend vddx $rx
 }
+set xa [expr {min([tcl::mathfunc::min {*}$vddx], $spinex(VDD))}]
+set xb [expr {max([tcl::mathfunc::max {*}$vddx], $spinex(VDD))}]
+paintr metal3 [expr {$xa - 0.25}] [expr {$yvdd - 0.1}] [expr {$xb + 0.25}] [expr {$yvdd + 0.1}]
+via 3 $spinex(VDD) $yvdd
+lassign [dict get $spans VDD] a b
+dict set spans VDD [list $a [expr {max($b, $yvdd)}]]
 
 set idx 0
 foreach net $spinenets {

@@ -642,64 +642,64 @@ C {sg13g2_pr/cap_cpara.sym} 1700 -230 0 0 {name=CB4 model=cparasitic C=1f spicep
 C {lab_pin.sym} 1700 -260 0 0 {name=lcb4a lab=codeb4}
 C {lab_pin.sym} 1700 -200 0 0 {name=lcb4b lab=VSS}
 T {Antenna diodes: the code lines reach only gates, so each code track of the drawn DAC carries
-the kit's dantenna where it enters its row (row 0: the code inverters; rows 1 to 4: the unit array).} -520 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/dantenna.sym} -400 1150 0 0 {name=DA0_0 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -400 1120 0 0 {name=lda0_0c lab=code0}
-C {lab_pin.sym} -400 1180 0 0 {name=lda0_0a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -300 1150 0 0 {name=DA1_0 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -300 1120 0 0 {name=lda1_0c lab=code1}
-C {lab_pin.sym} -300 1180 0 0 {name=lda1_0a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -200 1150 0 0 {name=DA2_0 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -200 1120 0 0 {name=lda2_0c lab=code2}
-C {lab_pin.sym} -200 1180 0 0 {name=lda2_0a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -100 1150 0 0 {name=DA3_0 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -100 1120 0 0 {name=lda3_0c lab=code3}
-C {lab_pin.sym} -100 1180 0 0 {name=lda3_0a lab=VSS}
-C {sg13g2_pr/dantenna.sym} 0 1150 0 0 {name=DA4_0 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} 0 1120 0 0 {name=lda4_0c lab=code4}
-C {lab_pin.sym} 0 1180 0 0 {name=lda4_0a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -400 1300 0 0 {name=DA2_1 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -400 1270 0 0 {name=lda2_1c lab=code2}
-C {lab_pin.sym} -400 1330 0 0 {name=lda2_1a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -300 1300 0 0 {name=DA3_1 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -300 1270 0 0 {name=lda3_1c lab=code3}
-C {lab_pin.sym} -300 1330 0 0 {name=lda3_1a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -200 1300 0 0 {name=DA4_1 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -200 1270 0 0 {name=lda4_1c lab=code4}
-C {lab_pin.sym} -200 1330 0 0 {name=lda4_1a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -400 1450 0 0 {name=DA0_2 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -400 1420 0 0 {name=lda0_2c lab=code0}
-C {lab_pin.sym} -400 1480 0 0 {name=lda0_2a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -300 1450 0 0 {name=DA1_2 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -300 1420 0 0 {name=lda1_2c lab=code1}
-C {lab_pin.sym} -300 1480 0 0 {name=lda1_2a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -200 1450 0 0 {name=DA2_2 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -200 1420 0 0 {name=lda2_2c lab=code2}
-C {lab_pin.sym} -200 1480 0 0 {name=lda2_2a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -100 1450 0 0 {name=DA3_2 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -100 1420 0 0 {name=lda3_2c lab=code3}
-C {lab_pin.sym} -100 1480 0 0 {name=lda3_2a lab=VSS}
-C {sg13g2_pr/dantenna.sym} 0 1450 0 0 {name=DA4_2 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} 0 1420 0 0 {name=lda4_2c lab=code4}
-C {lab_pin.sym} 0 1480 0 0 {name=lda4_2a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -400 1600 0 0 {name=DA1_3 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -400 1570 0 0 {name=lda1_3c lab=code1}
-C {lab_pin.sym} -400 1630 0 0 {name=lda1_3a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -300 1600 0 0 {name=DA2_3 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -300 1570 0 0 {name=lda2_3c lab=code2}
-C {lab_pin.sym} -300 1630 0 0 {name=lda2_3a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -200 1600 0 0 {name=DA3_3 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -200 1570 0 0 {name=lda3_3c lab=code3}
-C {lab_pin.sym} -200 1630 0 0 {name=lda3_3a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -100 1600 0 0 {name=DA4_3 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -100 1570 0 0 {name=lda4_3c lab=code4}
-C {lab_pin.sym} -100 1630 0 0 {name=lda4_3a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -400 1750 0 0 {name=DA2_4 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -400 1720 0 0 {name=lda2_4c lab=code2}
-C {lab_pin.sym} -400 1780 0 0 {name=lda2_4a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -300 1750 0 0 {name=DA3_4 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -300 1720 0 0 {name=lda3_4c lab=code3}
-C {lab_pin.sym} -300 1780 0 0 {name=lda3_4a lab=VSS}
-C {sg13g2_pr/dantenna.sym} -200 1750 0 0 {name=DA4_4 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -200 1720 0 0 {name=lda4_4c lab=code4}
-C {lab_pin.sym} -200 1780 0 0 {name=lda4_4a lab=VSS}
+the kit's dpantenna (to its own NWell on VDD) where it enters its row (row 0: the code inverters; rows 1 to 4: the unit array).} -520 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/dpantenna.sym} -400 1150 0 0 {name=DA0_0 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -400 1180 0 0 {name=lda0_0c lab=code0}
+C {lab_pin.sym} -400 1120 0 0 {name=lda0_0a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -300 1150 0 0 {name=DA1_0 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -300 1180 0 0 {name=lda1_0c lab=code1}
+C {lab_pin.sym} -300 1120 0 0 {name=lda1_0a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -200 1150 0 0 {name=DA2_0 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -200 1180 0 0 {name=lda2_0c lab=code2}
+C {lab_pin.sym} -200 1120 0 0 {name=lda2_0a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -100 1150 0 0 {name=DA3_0 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -100 1180 0 0 {name=lda3_0c lab=code3}
+C {lab_pin.sym} -100 1120 0 0 {name=lda3_0a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} 0 1150 0 0 {name=DA4_0 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} 0 1180 0 0 {name=lda4_0c lab=code4}
+C {lab_pin.sym} 0 1120 0 0 {name=lda4_0a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -400 1300 0 0 {name=DA2_1 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -400 1330 0 0 {name=lda2_1c lab=code2}
+C {lab_pin.sym} -400 1270 0 0 {name=lda2_1a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -300 1300 0 0 {name=DA3_1 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -300 1330 0 0 {name=lda3_1c lab=code3}
+C {lab_pin.sym} -300 1270 0 0 {name=lda3_1a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -200 1300 0 0 {name=DA4_1 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -200 1330 0 0 {name=lda4_1c lab=code4}
+C {lab_pin.sym} -200 1270 0 0 {name=lda4_1a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -400 1450 0 0 {name=DA0_2 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -400 1480 0 0 {name=lda0_2c lab=code0}
+C {lab_pin.sym} -400 1420 0 0 {name=lda0_2a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -300 1450 0 0 {name=DA1_2 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -300 1480 0 0 {name=lda1_2c lab=code1}
+C {lab_pin.sym} -300 1420 0 0 {name=lda1_2a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -200 1450 0 0 {name=DA2_2 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -200 1480 0 0 {name=lda2_2c lab=code2}
+C {lab_pin.sym} -200 1420 0 0 {name=lda2_2a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -100 1450 0 0 {name=DA3_2 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -100 1480 0 0 {name=lda3_2c lab=code3}
+C {lab_pin.sym} -100 1420 0 0 {name=lda3_2a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} 0 1450 0 0 {name=DA4_2 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} 0 1480 0 0 {name=lda4_2c lab=code4}
+C {lab_pin.sym} 0 1420 0 0 {name=lda4_2a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -400 1600 0 0 {name=DA1_3 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -400 1630 0 0 {name=lda1_3c lab=code1}
+C {lab_pin.sym} -400 1570 0 0 {name=lda1_3a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -300 1600 0 0 {name=DA2_3 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -300 1630 0 0 {name=lda2_3c lab=code2}
+C {lab_pin.sym} -300 1570 0 0 {name=lda2_3a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -200 1600 0 0 {name=DA3_3 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -200 1630 0 0 {name=lda3_3c lab=code3}
+C {lab_pin.sym} -200 1570 0 0 {name=lda3_3a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -100 1600 0 0 {name=DA4_3 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -100 1630 0 0 {name=lda4_3c lab=code4}
+C {lab_pin.sym} -100 1570 0 0 {name=lda4_3a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -400 1750 0 0 {name=DA2_4 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -400 1780 0 0 {name=lda2_4c lab=code2}
+C {lab_pin.sym} -400 1720 0 0 {name=lda2_4a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -300 1750 0 0 {name=DA3_4 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -300 1780 0 0 {name=lda3_4c lab=code3}
+C {lab_pin.sym} -300 1720 0 0 {name=lda3_4a lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -200 1750 0 0 {name=DA4_4 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -200 1780 0 0 {name=lda4_4c lab=code4}
+C {lab_pin.sym} -200 1720 0 0 {name=lda4_4a lab=VDD}

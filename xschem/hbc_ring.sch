@@ -424,11 +424,11 @@ C {lab_pin.sym} 1240 360 0 0 {name=lt6r lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1340 330 0 0 {name=CO6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1340 300 0 0 {name=lt6s lab=o6}
 C {lab_pin.sym} 1340 360 0 0 {name=lt6t lab=VSS}
-T {Antenna diodes: en and start reach only gates inside the core; the drawn core places these two beside
-the port spines above the ring.} -300 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} -200 620 0 0 {name=DA_en model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -200 590 0 0 {name=ldaena lab=en}
-C {lab_pin.sym} -200 650 0 0 {name=ldaenb lab=VSS}
-C {sg13g2_pr/dantenna.sym} -100 620 0 0 {name=DA_start model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} -100 590 0 0 {name=ldasta lab=start}
-C {lab_pin.sym} -100 650 0 0 {name=ldastb lab=VSS}
+T {Antenna diodes: en and start reach only gates inside the core: the kit's dpantenna (to its own NWell
+on VDD) on each; the drawn core places these two beside the port spines above the ring.} -300 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/dpantenna.sym} -200 620 0 0 {name=DA_en model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -200 650 0 0 {name=ldaena lab=en}
+C {lab_pin.sym} -200 590 0 0 {name=ldaenb lab=VDD}
+C {sg13g2_pr/dpantenna.sym} -100 620 0 0 {name=DA_start model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} -100 650 0 0 {name=ldasta lab=start}
+C {lab_pin.sym} -100 590 0 0 {name=ldastb lab=VDD}
