@@ -1,28 +1,28 @@
 * hawburstclock trim_steps bench: the core (bias, trim DAC and ring) at the corner's supply and
 * temperature. For each code 0, 1, .., 31 a transient starts from the operating point at that
-* code with the ring at rest (en low), enables the ring at 2 ns (100 ps edge through a kit
-* buffer) and measures 2 periods of a from its second rise (rising half-supply crossings).
+* code with the ring at rest (en low), enables the ring at 0.2 ns (100 ps edge through a kit
+* buffer) and measures one period of a, from its first fall (the enable's edge) to its second
+* (falling half-supply crossings); the transient ends there (option autostop).
 * Figure: step_ratio, 31 values, each step's rise f(c+1) - f(c) over the nominal step
-* (f31 - f0) / 31; also f0_mhz and f31_mhz. Each transient's length is set from code 0's period
-* (2 ns + 4.3 periods, with f assumed >= f0 (1 + 0.55 c / 31)); each window is checked to end
-* within it. Two periods in place of four: ratios within 0.0074 (0.003 rms) of the four-period
-* ones at typical with the core extracted, in three quarters of the time (doc/failures.md).
+* (f31 - f0) / 31; also f0_mhz and f31_mhz.
 * The deck sets no seed: signoff's mismatch samples (trim_step_mismatch) run this
 * same deck, and a run keeps its mismatch from one transient to the next.
 * Why an operating point for each code, not one transient stepping the code: in the drawn core
 * (extracted) a code step that switches many bits (15 to 16, 23 to 24) kicks vbp and vbn through
 * the switches and the code lines, and the ring's period settles over about 100 ns, so one
 * transient with 16 ns after each step read ratios of -0.36 and 2.24 at 15 to 16 (typical,
-* extracted, doc/failures.md). From the operating point the ring's period is within 0.1% of its
-* value 100 ns later from its first period on (same run). The code is static in use.
+* extracted, doc/failures.md). The code is static in use.
+* Why the first period: from the operating point the ring's first period is already settled.
+* With a 12.5 ps step the ratios from it were within 0.005 of those from the second to the
+* fourth rise (typical, extracted core before its antenna diodes).
 * Loads: a and b drive the phase block hbc_phase (schematic), ph1 and ph2 250 fF of kit MIM.
 .include spice/hbc_core.spice
 
 * supply: a source of {vdd} through about 3 ohm of kit rsil
 vsup vsup_s 0 {vdd}
 xrsup vsup_s VDD 0 rsil w=5e-6 l=2e-6 m=1 b=0
-* enable: a 100 ps edge at 2 ns through a kit buffer; the ring is at rest at the operating point
-ven en_s 0 pwl(0 0 2n 0 2.1n {vdd})
+* enable: a 100 ps edge at 0.2 ns through a kit buffer; the ring is at rest at the operating point
+ven en_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
 xben en en_s VDD 0 sg13g2_buf_1
 * trim code: dc sources (0 or the supply) through kit buffers, set for each code below
 vcode4 code4_s 0 dc 0
@@ -41,27 +41,24 @@ xdut en 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
 xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
-.save v(a)
+* the end of each transient: a's second fall at half the source's voltage
+ehalf supply_half 0 vsup_s 0 0.5
+.meas tran window_end when v(a)=v(supply_half) fall=2
+.save v(a) v(supply_half)
 
 .control
-* reltol 3e-3 here (the configuration's 1e-4 elsewhere), the step at most 50 ps on the same grid
-* for every code: against reltol 1e-3 the ratios of the one-transient deck moved by no more than
-* 0.04 (typical, schematic; doc/failures.md, sign-off run time).
+* reltol 3e-3 here (the configuration's 1e-4 elsewhere) and a step of at most 35 ps: the step
+* sets the ratios' accuracy. Against the same window with a 12.5 ps step and reltol 1e-3, 50 ps
+* gave ratios up to 0.013 off, 35 ps 0.005 and 25 ps 0.002, while reltol 1e-3 in place of 3e-3
+* moved them by up to 0.004 (typical, extracted core before its antenna diodes).
 option reltol=3e-3
+* The operating point goes straight to gmin stepping (noopiter): the direct Newton attempt fails
+* on the start-up node at every code, and the point found is the same to 10 digits.
+option noopiter
+option autostop
 setplot const
 let vs = @vsup[dc]
 let vh = vs / 2
-let f0est = 0
-* code 0 first, with a long transient: its period sets the transients' lengths
-tran 50p 80n
-let tz = -1
-meas tran tz trig v(a) val=$&const.vh td=14n rise=1 targ v(a) val=$&const.vh td=14n rise=5
-if tz <= 0
-  echo Error: trim_steps: no 4 periods at code 0
-  quit
-end
-let f0est = 4 / tz
-setplot const
 let fc = vector(32) * 0
 let c = 0
 while c < 32
@@ -76,21 +73,20 @@ while c < 32
   alter vcode2 dc = $&const.b2
   alter vcode3 dc = $&const.b3
   alter vcode4 dc = $&const.b4
-  let tstop = 2e-9 + 4.3 / (f0est * (1 + 0.55 * c / 31))
-  tran 50p $&const.tstop
+  tran 35p 60n
+  let t1 = -1
   let t2 = -1
-  let t4 = -1
-  meas tran t2 when v(a)=$&const.vh rise=2
-  meas tran t4 when v(a)=$&const.vh rise=4
-  if t2 <= 0
-    echo Error: trim_steps: no second rise of a at code $&const.c
+  meas tran t1 when v(a)=$&const.vh fall=1
+  meas tran t2 when v(a)=$&const.vh fall=2
+  if t1 <= 0
+    echo Error: trim_steps: a never falls at code $&const.c
     quit
   end
-  if t4 <= t2
-    echo Error: trim_steps: no 2 periods at code $&const.c within its transient
+  if t2 <= t1
+    echo Error: trim_steps: no period of a at code $&const.c within its transient
     quit
   end
-  let const.fc[const.c] = 2 / (t4 - t2) / 1e6
+  let const.fc[const.c] = 1 / (t2 - t1) / 1e6
   destroy
   setplot const
   let c = c + 1
@@ -107,5 +103,7 @@ while c < 31
   echo step_ratio = $&r
   let c = c + 1
 end
+* quit here: ngspice would otherwise run the deck's .meas once more on the const plot
+quit
 .endc
 .end
