@@ -11,8 +11,8 @@
 * supply: a source of {vdd} through about 3 ohm of kit rsil (set to 1.2 V in .control)
 vsup vsup_s 0 {vdd}
 xrsup vsup_s VDD 0 rsil w=5e-6 l=2e-6 m=1 b=0
-* enable: a 100 ps edge at 2 ns through a kit buffer; the ring is at rest at the operating point
-ven en_s 0 pwl(0 0 2n 0 2.1n {vdd})
+* enable: a 100 ps edge at 0.2 ns through a kit buffer; the ring is at rest at the operating point
+ven en_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
 xben en en_s VDD 0 sg13g2_buf_1
 * trim code: dc sources (0 or the supply) through kit buffers
 vcode4 code4_s 0 dc 0
@@ -31,16 +31,29 @@ xdut en 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
 xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
-.save v(a) v(b)
+* Each transient ends at the 5th rise of a after 12.2 ns, the last crossing that its measure
+* needs (option autostop), so the run keeps the window's figures and skips the rest.
+ehalf supply_half 0 vsup_s 0 0.5
+.meas tran window_end when v(a)=v(supply_half) rise=5 td=12.2n
+.save v(a) v(b) v(supply_half)
 
 .control
+* reltol 1e-3 here (the configuration's 1e-4 elsewhere), as in the drift bench's search of the
+* same code; the step stays at most 50 ps. Against the deck at 1e-4 the frequencies moved by 0.1%
+* at most and the codes not at all: error_pct 0.814 / 0.588 / 0.234 against 0.841 / 0.492 / 0.153
+* at typical / slow_cold / fast_hot, margins within 0.16 (extracted core), in half the CPU time.
+option reltol=1e-3
+option autostop
+* the operating point goes straight to gmin stepping: the direct Newton attempt fails on the
+* start-up node, and the point found is the same to 10 digits
+option noopiter
 option temp=27
 alter vsup dc = 1.2
-alter ven pwl = [ 0 0 2n 0 2.1n 1.2 ]
+alter ven pwl = [ 0 0 0.2n 0 0.3n 1.2 ]
 set trim_node = a
 set trim_tstop = 60n
 set trim_tstep = 50p
-set trim_from = 14n
+set trim_from = 12.2n
 set trim_vhigh = 1.2
 .include benches/trim_search.inc
 * the ends of the span, codes 0 and 31 (skipped where the search measured them)
@@ -59,7 +72,7 @@ while kend < 2
     alter vcode4 dc = $&vend
     tran 50p 60n
     let tend = -1
-    meas tran tend trig v(a) val=0.6 td=14n rise=1 targ v(a) val=0.6 td=14n rise=5
+    meas tran tend trig v(a) val=0.6 td=12.2n rise=1 targ v(a) val=0.6 td=12.2n rise=5
     if tend <= 0
       echo Error: trim: no 4 periods at the end code $&const.kend
       quit
@@ -84,5 +97,7 @@ echo margin_low_pct = $&margin_low_pct
 echo margin_high_pct = $&margin_high_pct
 echo code = $&code
 echo f_mhz = $&f_mhz
+* quit here: ngspice would otherwise run the deck's .meas once more on the const plot
+quit
 .endc
 .end
