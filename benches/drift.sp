@@ -8,8 +8,8 @@
 * supply: a source of {vdd} through about 3 ohm of kit rsil (set to 1.2 V in .control)
 vsup vsup_s 0 {vdd}
 xrsup vsup_s VDD 0 rsil w=5e-6 l=2e-6 m=1 b=0
-* enable: a 100 ps edge at 2 ns through a kit buffer; the ring is at rest at the operating point
-ven en_s 0 pwl(0 0 2n 0 2.1n {vdd})
+* enable: a 100 ps edge at 0.2 ns through a kit buffer; the ring is at rest at the operating point
+ven en_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
 xben en en_s VDD 0 sg13g2_buf_1
 * trim code: dc sources (0 or the supply) through kit buffers
 vcode4 code4_s 0 dc 0
@@ -28,30 +28,38 @@ xdut en 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
 xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
-.save v(a) v(b)
+* Each transient ends at the 5th rise of a after 12.2 ns, the last crossing that its measure
+* needs (option autostop), so the run keeps the window's figures and skips the rest.
+ehalf supply_half 0 vsup_s 0 0.5
+.meas tran window_end when v(a)=v(supply_half) rise=5 td=12.2n
+.save v(a) v(b) v(supply_half)
 
 .control
 * reltol 1e-3 here (the configuration's 1e-4 elsewhere): the step stays at most 50 ps (the
 * transients' step). At typical, -40 C, 1.08 V (the worst point of typical) deviation_pct read
 * 8.97 against 9.06 at 1e-4, in less than half the CPU time (schematic).
 option reltol=1e-3
+option autostop
+* the operating point goes straight to gmin stepping: the direct Newton attempt fails on the
+* start-up node, and the point found is the same to 10 digits
+option noopiter
 * the corner's supply and temperature, kept for after the trim
 let vcorner = @vsup[dc]
 set tcorner = $temp
 option temp=27
 alter vsup dc = 1.2
-alter ven pwl = [ 0 0 2n 0 2.1n 1.2 ]
+alter ven pwl = [ 0 0 0.2n 0 0.3n 1.2 ]
 set trim_node = a
 set trim_tstop = 60n
 set trim_tstep = 50p
-set trim_from = 14n
+set trim_from = 12.2n
 set trim_vhigh = 1.2
 .include benches/trim_search.inc
 * back to the corner, the code held (code sources at the corner's supply)
 setplot const
 option temp=$tcorner
 alter vsup dc = $&vcorner
-alter ven pwl = [ 0 0 2n 0 2.1n $&vcorner ]
+alter ven pwl = [ 0 0 0.2n 0 0.3n $&vcorner ]
 let vc0 = vcorner * (trim_code - 2 * floor(trim_code / 2))
 let vc1 = vcorner * (floor(trim_code / 2) - 2 * floor(trim_code / 4))
 let vc2 = vcorner * (floor(trim_code / 4) - 2 * floor(trim_code / 8))
@@ -65,7 +73,7 @@ alter vcode4 dc = $&vc4
 let vhalf = vcorner / 2
 tran 50p 60n
 let tdrift = -1
-meas tran tdrift trig v(a) val=$&const.vhalf td=14n rise=1 targ v(a) val=$&const.vhalf td=14n rise=5
+meas tran tdrift trig v(a) val=$&const.vhalf td=12.2n rise=1 targ v(a) val=$&const.vhalf td=12.2n rise=5
 if tdrift <= 0
   echo Error: drift: no 4 periods at the corner with code $&const.trim_code
   quit
@@ -76,5 +84,7 @@ echo code = $&const.trim_code
 echo f_trim_mhz = $&const.trim_fmhz
 echo f_mhz = $&f_mhz
 echo deviation_pct = $&deviation_pct
+* quit here: ngspice would otherwise run the deck's .meas once more on the const plot
+quit
 .endc
 .end

@@ -20,7 +20,7 @@
 
 vsup vsup_s 0 {vdd}
 xrsup vsup_s VDD 0 rsil w=5e-6 l=2e-6 m=1 b=0
-ven en_s 0 dc 0 pwl(0 0 2n 0 2.1n {vdd})
+ven en_s 0 dc 0 pwl(0 0 0.2n 0 0.3n {vdd})
 xben en en_s VDD 0 sg13g2_buf_1
 * code 11 through kit buffers
 xbc4 code4 0 VDD 0 sg13g2_buf_1
@@ -51,9 +51,15 @@ hp hp_o 0 vamp 1
 rhn hn_o 0 1g
 rhp hp_o 0 1g
 
+* The transient ends at the 5th rise of a after 12.2 ns, the last crossing that its measure
+* needs (option autostop).
+ehalf supply_half 0 vsup_s 0 0.5
+.meas tran window_end when v(a)=v(supply_half) rise=5 td=12.2n
+
 .control
 * ngspice's .noise does not run under KLU (the configurations' solver): Sparse 1.3 here.
 option sparse
+option autostop
 setplot const
 let vhalf = @vsup[dc] / 2
 let tper = 0
@@ -64,7 +70,7 @@ let gmp = 0
 * the period at code 11
 tran 50p 60n
 let tp4 = -1
-meas tran tp4 trig v(a) val=$&const.vhalf td=14n rise=1 targ v(a) val=$&const.vhalf td=14n rise=5
+meas tran tp4 trig v(a) val=$&const.vhalf td=12.2n rise=1 targ v(a) val=$&const.vhalf td=12.2n rise=5
 if tp4 <= 0
   echo Error: jitter: no 4 periods
   quit
@@ -160,5 +166,7 @@ echo i_stage_ua = $&i_stage_ua
 echo own_ps = $&own_ps
 echo bias_ps = $&bias_ps
 echo period_jitter_ps = $&period_jitter_ps
+* quit here: ngspice would otherwise run the deck's .meas once more on the last plot
+quit
 .endc
 .end
