@@ -1,7 +1,7 @@
 * hawburstclock drift bench: the core (bias, trim DAC, ring) is trimmed at 1.2 V and 27 C
 * (benches/trim_search.inc), then run with that code held at the corner's supply and
 * temperature. Figure: deviation_pct = 100 * |f / f_trim - 1| (also f_mhz, f_trim_mhz, code).
-* Schematic of hbc_bias, hbc_dac, hbc_ring, hbc_phase.
+* The core as extracted from its layout (hbc_core), the phase block hbc_phase as a schematic.
 * Loads: a and b drive the phase block hbc_phase (schematic), ph1 and ph2 250 fF of kit MIM.
 .include spice/hbc_core.spice
 
@@ -40,9 +40,6 @@ ehalf supply_half 0 vsup_s 0 0.5
 * 8.97 against 9.06 at 1e-4, in less than half the CPU time (schematic).
 option reltol=1e-3
 option autostop
-* the operating point goes straight to gmin stepping: the direct Newton attempt fails on the
-* start-up node, and the point found is the same to 10 digits
-option noopiter
 * the corner's supply and temperature, kept for after the trim
 let vcorner = @vsup[dc]
 set tcorner = $temp

@@ -1,7 +1,7 @@
 * hawburstclock jitter bench (stretch row): an ESTIMATE of the ring's period jitter from .noise,
 * since ngspice has no periodic noise analysis and its devices are silent in transient.
-* Typical corner, code 11 (the typical trim code from the trim bench), schematic of hbc_bias,
-* hbc_dac, hbc_ring, hbc_phase.
+* Typical corner, code 11 (the typical trim code from the trim bench), the core as extracted
+* from its layout (hbc_core), the phase block hbc_phase as a schematic.
 *  - A transient of the core measures the period T; td = T / 14.
 *  - Own noise of a stage: bench copies of a ring stage's pull-down path (NMOS inverter 0.3u/0.13u
 *    on, NMOS starve 1.54u/0.5u) and pull-up path (PMOS inverter 0.6u/0.13u on, PMOS starve

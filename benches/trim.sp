@@ -4,7 +4,7 @@
 * the trim span. Figures: error_pct = |f_best / 160 MHz - 1| * 100,
 * margin_low_pct = (1 - f0 / 160 MHz) * 100, margin_high_pct = (f31 / 160 MHz - 1) * 100,
 * code (best code) and f_mhz (its frequency).
-* Schematic of hbc_bias, hbc_dac, hbc_ring, hbc_phase.
+* The core as extracted from its layout (hbc_core), the phase block hbc_phase as a schematic.
 * Loads: a and b drive the phase block hbc_phase (schematic), ph1 and ph2 250 fF of kit MIM.
 .include spice/hbc_core.spice
 
@@ -44,9 +44,6 @@ ehalf supply_half 0 vsup_s 0 0.5
 * at typical / slow_cold / fast_hot, margins within 0.16 (extracted core), in half the CPU time.
 option reltol=1e-3
 option autostop
-* the operating point goes straight to gmin stepping: the direct Newton attempt fails on the
-* start-up node, and the point found is the same to 10 digits
-option noopiter
 option temp=27
 alter vsup dc = 1.2
 alter ven pwl = [ 0 0 0.2n 0 0.3n 1.2 ]
