@@ -1,32 +1,173 @@
-hawburstclock: cases from the second review of the plan
-========================================================
+hawburstclock: design review
+============================
 
-Cases raised by reading the plan and the specification (no simulation), kept here where they
-held for the plan. Each names what in the project now covers it.
+Each finding of the design reviews has a row: the reviews of the plan (R1 to R9 and the two
+cases of the second plan review, P1 and P2), of the first landing (R10 to R15) and of the drawn
+core (R16 to R21). A state names the run that gave it. "Extracted" means that hbc_core (bias,
+DAC, ring) was simulated from Magic's extraction of its layout and the other cells from their
+xschem netlists with estimated wire loads. Longer accounts of the failures met are in
+``doc/failures.md``, and the runs at the crossings and under mismatch in ``doc/crossings.md``.
 
-1. Start-up rows blind to a dead multiplier
--------------------------------------------
+Severity: high where a binding row or the landing itself fails, medium where a figure loses its
+margin or a failure can hide, low where only the record is wrong.
 
-The plan's ring current is Ibase + code x Ilsb + Ivdd, and Ivdd comes from the supply, not
-from the bias multiplier. Had the multiplier stayed at zero current after a fast ramp, Ivdd
-alone would have settled with the ramp and kept ``startup.ibias_ua`` above its 1 uA floor, so
-both start-up rows would have passed with the ring near a third of its frequency. It held for
-the plan.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 20 22
 
-Covered by: the startup bench prints ``settle_us`` and ``ibias_ua`` for the multiplier-derived
-current alone, and ``final_match_pct``, the total ring current at the end of the transient
-against the started operating point; the project row ``bias_final_match`` holds it within 2% at
-both ramps (signoff/hawburstclock.toml).
-
-2. A fixed supply share narrows the trim span
----------------------------------------------
-
-With Ilsb at 2% of Ibase alone and a fixed Ivdd of about 30% of the ring current, the span
-f31/f0 is about 1.40, not the 1.6 that the crossings need: at ss transistors with bcs
-resistors, code 0 already lands above 160 MHz. The CI corners would still pass, so the miss
-would show only at the crossings. It held for the plan.
-
-Covered by: Ilsb is set against the whole code-0 current (hbc_dac); the project's second
-configuration, signoff/crossings.toml, runs the trim bench at ss with res bcs and at ff with
-res wcs (1.2 V, 27 C) with rows crossing_trim_window, crossing_trim_margin_low and
-crossing_trim_margin_high.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - Trim at 1.2 V, 27 C with ss transistors and bcs resistors (or ff with wcs): a
+       strong-inversion bias spreads 2.1:1, more than 31 steps cover.
+     - high
+     - Weak-inversion beta-multiplier on rsil; Ilsb about 3% of the code-0 current.
+     - Rows trim_window, trim_margin_low, trim_margin_high; crossing_trim_* in
+       ``signoff/crossings.toml``; core_trim_window in ``signoff/core.toml``.
+     - STATE_R1
+   * - R2
+     - Drift at 1.08 V and the hot or cold end: a 1.111 supply term times an 8% temperature
+       share reaches 1.20.
+     - medium
+     - (1 + supply)(1 + temperature) at most 1.15, with a VDD-proportional share of about 15%.
+     - Row drift at its 18 points a corner.
+     - STATE_R2
+   * - R3
+     - Latency at slow_cold with a 1 ns strobe edge: 1.6 to 1.8 ns in the plan.
+     - high
+     - Input near VDD/2, armed latch, en as one NAND3, start pull-down on ring stage 0, its NAND
+       stack 1u.
+     - Row burst_latency; the burst bench prints the latency's parts.
+     - STATE_R3
+   * - R4
+     - Leaving tester mode late in an a-high phase cuts a pulse and restarts the counter.
+     - high
+     - The test latch passes test only at rest or in the ph2 window.
+     - Bench test_exit (R10), rows test_exit_*.
+     - As R10.
+   * - R5
+     - A strobe as a burst ends is lost or starts up to 7 stage delays late.
+     - medium
+     - Strobes at least 260 ns apart (limits of use); closer ones are ignored or late.
+     - Bench burst_close, rows burst_close_edges, burst_close_latency,
+       burst_close_full_width.
+     - STATE_R5
+   * - R6
+     - The trim search ran before init, from an operating point with the counter unknown, and
+       a failed measure kept its old value.
+     - high
+     - Every transient starts with init and the ring at rest; a failed measure stops the deck.
+     - ``tests/test_trim_search.py``, ``tests/test_burst_measure.py``; the decks' Error lines.
+     - STATE_R6
+   * - R7
+     - The core benches alone took 42 minutes on 8 cores in the plan.
+     - medium
+     - Binary trim search, a run table; superseded by R19.
+     - As R19.
+     - As R19.
+   * - R8
+     - Carry mismatch at slow_cold: sigma(step) grows to 0.24, one of 20 draws under 0.4.
+     - medium
+     - Units sized for sigma(step) at most 0.15 at slow_cold.
+     - Row trim_step_mismatch, 20 samples at three corners.
+     - STATE_R8
+   * - R9
+     - The current budget summed to 87 uA, not 70.
+     - low
+     - Budget corrected.
+     - Row supply_current.
+     - STATE_R9
+   * - P1
+     - A dead bias multiplier hides behind the supply share: both start-up rows pass with the
+       ring at a third of its frequency.
+     - medium
+     - The startup bench reports the multiplier's current alone and the final ring current.
+     - Rows bias_startup, bias_started, bias_final_match.
+     - STATE_P1
+   * - P2
+     - A fixed supply share narrows the span to 1.40: code 0 above 160 MHz at ss with bcs
+       resistors.
+     - high
+     - Ilsb set against the whole code-0 current.
+     - ``signoff/crossings.toml``, rows crossing_trim_*.
+     - STATE_P2
+   * - R10
+     - test_exit never left tester mode where the counter passes its hold state.
+     - high
+     - Six exits from -0.5 to +0.5 periods around the 32nd rise of a.
+     - Bench test_exit, rows test_exit_whole_bursts, test_exit_full_width,
+       test_exit_after_stop.
+     - STATE_R10
+   * - R11
+     - The test_exit post step reported only the last run.
+     - medium
+     - ``burst_measure.py --tester --runs N`` fails on any dead or missing run.
+     - ``tests/test_burst_measure.py`` (wrong number of runs, one dead run, no test column).
+     - Met (make test).
+   * - R12
+     - Whole-circuit benches went on after a failed measurement.
+     - medium
+     - Every Error line in the decks is followed by quit.
+     - Reading the decks (``grep -A1 'echo Error' benches/*``).
+     - Met by reading; no run was made to fail on purpose.
+   * - R13
+     - The test latch's rest timer had no measured margin over the a-and-b overlap.
+     - medium
+     - Timer over overlap at least 1.5, as a row.
+     - Bench rest_timer, rows rest_timer_margin and crossing_rest_timer_margin.
+     - As R17.
+   * - R14
+     - README figures came from a bench since changed.
+     - low
+     - Figures re-run from the committed benches, each naming its run.
+     - The README table against CI's ``spec/table.md``.
+     - STATE_R14
+   * - R15
+     - The whole-circuit benches stopped ('timestep too small') at corners away from CI's.
+     - high
+     - Gear at reltol 1e-4 (no trap override), the trim part from power-up.
+     - ``make crossings``, ``make mismatch`` (``doc/crossings.md``).
+     - STATE_R15
+   * - R16
+     - Code lines of the drawn core reach only gates: antenna ratio near 900 against 200.
+     - medium
+     - STATE_FIX_R16
+     - STATE_TEST_R16
+     - STATE_R16
+   * - R17
+     - Rest timer margin 1.25 at ff, 1.32 V, -40 C and 1.12 there with wcs passives.
+     - medium
+     - STATE_FIX_R17
+     - STATE_TEST_R17
+     - STATE_R17
+   * - R18
+     - The small cells' wire loads are below the drawn core's: with realistic loads the
+       slow_cold latency reaches 1.493 ns, the 10% margin gone.
+     - high
+     - STATE_FIX_R18
+     - STATE_TEST_R18
+     - STATE_R18
+   * - R19
+     - The sign-off took about 455 CPU-minutes and 73 minutes on 8 cores, against about 100.
+     - high
+     - STATE_FIX_R19
+     - CPU-minutes and wall time printed by ``.ci/run``; the bench table in
+       ``doc/failures.md``.
+     - STATE_R19
+   * - R20
+     - The README no longer opened with its results.
+     - low
+     - What the IP is, its diagram and its results come first.
+     - Reading the README.
+     - Met.
+   * - R21
+     - The whole circuit ran only under the fixture's padded strobe; other strobe shapes stopped
+       ngspice at slow_cold.
+     - medium
+     - STATE_FIX_R21
+     - STATE_TEST_R21
+     - STATE_R21
