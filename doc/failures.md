@@ -82,6 +82,19 @@ estimated wire loads; no layout exists yet.
   a bench that steps it.
 - **rppd without EXTBlock in Magic's GDS.** Cause: Magic writes the rppd without the EXTBlock
   layer, so LVS found no resistor there. Fix: layout/extblock.py adds it to the GDS (Makefile).
+- **dantenna stalls ngspice (R16).** Cause: the kit's dantenna model (700 ns transit time with
+  its series resistance and breakdown terms) collapses the time step on any node that moves: one
+  0.45 um diode behind 1 kohm on a 100 ps edge took over 500,000 rejected points in 1 ns, and
+  trim_steps stuck at the enable's edge. Fix: dpantenna (p+ in its own NWell on VDD), which runs
+  in the usual number of steps at every process and temperature tried.
+- **NW.b between antenna diodes.** Cause: dpantenna cells placed 0.6 um apart, under the 0.62 um
+  NWell spacing. Fix: 1 um.
+- **Gmin stepping fails at odd codes with the diodes.** Seen: the operating point of the core
+  with its antenna diodes fails gmin stepping at odd codes; source stepping then finds it (the
+  same in the old and new trim_steps decks), and once, in core.toml's trim at slow_cold, ngspice
+  fell back to its transient operating point (signoff notes it). The figures did not move
+  (trim error 0.5905% against 0.588%). srcsteps and gminsteps of 20 did not help. Open, harmless
+  to the figures so far.
 - **ngspice control language.** A vector made with `let` after an analysis is not found once the
   next analysis makes a new plot: the search state lives in the const plot. `$&vec[i]` does not
   expand: copy the element to a scalar first. After `noise` the current plot is the integral:
