@@ -1,8 +1,9 @@
 hawburstclock rest_timer: the test latch's rest timer against the longest a-and-b overlap (R13)
-* hbc_ctrl lets test through its latch at rest (a and b both high for longer than a timer: a
-* long PMOS charging a MOS gate, abn -> tm -> rtn) or in the ph2 window (a = 1, b = 0). While
-* the ring runs, a and b are both high for 3 of its 14 stage delays each period; were the timer
-* shorter than that, the latch would open mid-cycle and a change of test could cut a pulse.
+* hbc_ctrl lets test through its latch at rest (a and b both high for longer than a timer: an
+* rhigh resistor charging a MIM capacitor, abn -> tm -> rtn) or in the ph2 window (a = 1,
+* b = 0). While the ring runs, a and b are both high for 3 of its 14 stage delays each period;
+* were the timer shorter than that, the latch would open mid-cycle and a change of test could
+* cut a pulse.
 * The slowest ring (code 0) at the corner gives the longest overlap.
 * Circuit: hbc_ctrl with hbc_core (bias, DAC at code 0, ring) and the phase block loading a and
 * b as in the IP (spice/hawburstclock.spice), counter absent (q0 = q15 = 0: run = 0) and start_n

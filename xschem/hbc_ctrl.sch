@@ -11,9 +11,9 @@ en = NAND3(start_n, run_n, test_n), one gate: high runs the ring.
 test_n = !test through a latch open while g = a.(!b + rest) = 1: in the ph2 window (a = 1, b = 0) or at
 rest. Leaving test mode thus moves en in the ph2 window, at least 2 ring stage delays before N6 rises
 (R4). g_n = NAND(a, NAND(b, rtn)); input clocked inverter open on g, keeper on g_n.
-rest = a and b both high for longer than a timer (4 to 5 ns: tm charged through a long p from
-VDD, reset at once when a or b falls), rtn = !rest. Running, a and b are both high for 3 stage delays
-only (<= 1.9 ns at the slowest ring), so the timer never fires. It replaces the plan's "en = 0" term:
+rest = a and b both high for longer than a timer (tm charged from VDD through rhigh into a MIM
+capacitor, reset at once when a or b falls), rtn = !rest. Running, a and b are both high for 3 stage delays
+only (at most 2.5 ns at the slowest ring, benches/rest_timer.sp), so the timer never fires. It replaces the plan's "en = 0" term:
 with en in the latch's gate, test_n = 0 held with a = b = 1 and en = 1 is a second static state that
 init cannot clear (no init pin), and the whole circuit's operating point failed to converge on it.
 Stop edge: q15 falls -> run_n rises -> en falls; q15 and run_n sit next to the outputs of their stacks.
@@ -262,30 +262,26 @@ C {lab_pin.sym} 2680 360 0 0 {name=l154 lab=b}
 C {lab_pin.sym} 2720 390 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 2720 360 0 0 {name=l156 lab=VSS}
 T {series} 2740 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -160 0 0 {name=MP19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -160 0 0 {name=MP19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -190 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 2980 -160 0 0 {name=l158 lab=abn}
 C {lab_pin.sym} 3020 -130 0 0 {name=l159 lab=t1}
 C {lab_pin.sym} 3020 -160 0 0 {name=l160 lab=VDD}
 T {timer switch: charges tm while a = b = 1} 3040 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MP20 l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 3020 0 0 0 {name=RT w=0.5e-6 l=70e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -30 0 0 {name=l161 lab=t1}
-C {lab_pin.sym} 2980 0 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 3020 30 0 0 {name=l163 lab=tm}
-C {lab_pin.sym} 3020 0 0 0 {name=l164 lab=VDD}
-T {timer current: long p (3 um), about 1 uA; with the gate cap MC1 fires after 4 to 5 ns, over twice the 1.9 ns that a and b are both high in a period of the slowest ring} 3040 -60 0 0 0.2 0.2 {}
+T {timer resistor: 150 sq of rhigh, about 200 kohm. With CT the timer is an RC of the kit's passives that fires at a fixed fraction of VDD, so its delay does not follow the devices' speed as the ring's overlap does; rhigh (-2300 ppm/K) lengthens it when cold} 3040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MN19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 0 {name=l165 lab=tm}
 C {lab_pin.sym} 2980 200 0 0 {name=l166 lab=abn}
 C {lab_pin.sym} 3020 230 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 3020 200 0 0 {name=l168 lab=VSS}
 T {timer reset: empties tm within one stage delay of a or b falling} 3040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MC1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 370 0 0 {name=l169 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2980 430 0 0 {name=CT model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2980 400 0 0 {name=l170 lab=tm}
-C {lab_pin.sym} 3020 430 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 3020 400 0 0 {name=l172 lab=VSS}
-T {timer capacitor: gate of a 1 x 1 um n, about 15 fF} 3040 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 460 0 0 {name=l169 lab=VSS}
+T {timer capacitor: MIM, about 30 fF} 3040 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MP21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -30 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 3280 0 0 0 {name=l174 lab=tm}
