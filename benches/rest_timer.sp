@@ -32,10 +32,10 @@ xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 * estimated wire loads of the nets between blocks, as in spice/hawburstclock.spice
-xw_cclk cclk 0 cparasitic c=10f
-xw_a a 0 cparasitic c=2f
-xw_b b 0 cparasitic c=2f
-xw_en en 0 cparasitic c=2f
+xw_cclk cclk 0 cparasitic c=55f
+xw_a a 0 cparasitic c=10f
+xw_b b 0 cparasitic c=10f
+xw_en en 0 cparasitic c=5f
 .save v(a) v(b) v(en) v(xctrl.abn) v(xctrl.rtn)
 
 .control

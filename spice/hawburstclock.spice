@@ -24,17 +24,23 @@ xphase a b ph1 ph2 cclk VDD VSS hbc_phase
 xcnt   cclk init q0 q15 VDD VSS hbc_counter
 * tester clock: q0 gated by test
 xrclk  q0 test rclk VDD VSS hbc_rclk
-* Estimated wire loads of the nets between blocks (kit cap_cpara): cclk runs along the
-* 16 flops; the phase outputs leave the block; the others are short.
-xw_cclk  cclk    VSS cparasitic c=10f
+* Wire loads of the nets between blocks (kit cparasitic), for a floorplan with the trigger,
+* control and phase blocks in a row over the top of the core's port spines and the counter as
+* two rows of eight flops, back to back about the cclk spine, above them: 0.3 fF a um of track
+* (the drawn core's ring nodes, extracted) and 0.5 fF a terminal. a and b reach the phase and
+* control blocks (25 um); en, start, start_n and run join neighbouring blocks (15 um); q0 and q15
+* come from the counter's first and last flops, side by side at one end (40 um); cclk runs
+* 20 um to the counter and its 112 um spine with 16 stubs. Each port's wiring inside the
+* cells is in the cells.
+xw_cclk  cclk    VSS cparasitic c=55f
 xw_ph1   ph1     VSS cparasitic c=10f
 xw_ph2   ph2     VSS cparasitic c=10f
-xw_a     a       VSS cparasitic c=2f
-xw_b     b       VSS cparasitic c=2f
-xw_en    en      VSS cparasitic c=2f
-xw_run   run     VSS cparasitic c=3f
-xw_start start_n VSS cparasitic c=2f
-xw_st    start   VSS cparasitic c=3f
-xw_q0    q0      VSS cparasitic c=3f
-xw_q15   q15     VSS cparasitic c=3f
+xw_a     a       VSS cparasitic c=10f
+xw_b     b       VSS cparasitic c=10f
+xw_en    en      VSS cparasitic c=5f
+xw_run   run     VSS cparasitic c=5f
+xw_start start_n VSS cparasitic c=5f
+xw_st    start   VSS cparasitic c=5f
+xw_q0    q0      VSS cparasitic c=14f
+xw_q15   q15     VSS cparasitic c=13f
 .ends hawburstclock

@@ -3,9 +3,10 @@
 * and cleared by clr (init). From all zeros the states fill with ones from q0, then empty;
 * q0 = q15 = 0 only in the all-zeros hold state, and one flop changes per clock, so the
 * two-input stop decode run = q0 | q15 (in hbc_ctrl) cannot glitch.
-* Wire loads (kit cparasitic): 1 fF on each flop-to-flop net (one cell pitch); the twist
-* qb15 -> d0 runs the length of the row, 4 fF. The clock spine along the 16 cells is the
-* cclk net's wire load, placed on cclk at the top level (hawburstclock.spice), not here.
+* Wire loads (kit cparasitic), as in spice/hawburstclock.spice (0.3 fF a um of track, 0.5 fF a
+* terminal): two rows of eight flops back to back, each flop about 14 um wide; a flop-to-flop
+* net 3.5 fF, q7 -> d8 6 fF where the chain turns to the second row, the twist qb15 -> d0
+* 8 fF (flop 15 sits beside flop 0 across the rows). The cclk spine is on cclk at the top level.
 * Load on clk: 16 clock pins of 3.4 to 3.7 fF (hbc_dff), about 57 fF.
 .subckt hbc_counter clk clr q0 q15 VDD VSS
 X0  qb15 clk clr q0  qb0  VDD VSS hbc_dff
@@ -25,19 +26,19 @@ X13 q12  clk clr q13 qb13 VDD VSS hbc_dff
 X14 q13  clk clr q14 qb14 VDD VSS hbc_dff
 X15 q14  clk clr q15 qb15 VDD VSS hbc_dff
 * flop-to-flop nets (q0 and q15 leave the cell: their wire is the user's)
-XW1  q1  VSS cparasitic C=1f
-XW2  q2  VSS cparasitic C=1f
-XW3  q3  VSS cparasitic C=1f
-XW4  q4  VSS cparasitic C=1f
-XW5  q5  VSS cparasitic C=1f
-XW6  q6  VSS cparasitic C=1f
-XW7  q7  VSS cparasitic C=1f
-XW8  q8  VSS cparasitic C=1f
-XW9  q9  VSS cparasitic C=1f
-XW10 q10 VSS cparasitic C=1f
-XW11 q11 VSS cparasitic C=1f
-XW12 q12 VSS cparasitic C=1f
-XW13 q13 VSS cparasitic C=1f
-XW14 q14 VSS cparasitic C=1f
-XWT  qb15 VSS cparasitic C=4f
+XW1  q1  VSS cparasitic C=3.5f
+XW2  q2  VSS cparasitic C=3.5f
+XW3  q3  VSS cparasitic C=3.5f
+XW4  q4  VSS cparasitic C=3.5f
+XW5  q5  VSS cparasitic C=3.5f
+XW6  q6  VSS cparasitic C=3.5f
+XW7  q7  VSS cparasitic C=6f
+XW8  q8  VSS cparasitic C=3.5f
+XW9  q9  VSS cparasitic C=3.5f
+XW10 q10 VSS cparasitic C=3.5f
+XW11 q11 VSS cparasitic C=3.5f
+XW12 q12 VSS cparasitic C=3.5f
+XW13 q13 VSS cparasitic C=3.5f
+XW14 q14 VSS cparasitic C=3.5f
+XWT  qb15 VSS cparasitic C=8f
 .ends hbc_counter

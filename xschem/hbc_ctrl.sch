@@ -17,7 +17,11 @@ only (at most 2.5 ns at the slowest ring, benches/rest_timer.sp), so the timer n
 with en in the latch's gate, test_n = 0 held with a = b = 1 and en = 1 is a second static state that
 init cannot clear (no init pin), and the whole circuit's operating point failed to converge on it.
 Stop edge: q15 falls -> run_n rises -> en falls; q15 and run_n sit next to the outputs of their stacks.
-Wire loads: 0.5 fF cparasitic on each internal net; stack nodes are shared diffusion.} -100 -720 0 0 0.3 0.3 {}
+Wire loads (kit cparasitic) follow the drawn core's extraction (Magic, typical, layout/hbc_core.tcl): 0.5 fF on a node
+that two devices share by diffusion or a Metal1 link (the ring's stack and starve nodes, 0.3 to 0.6 fF), 2 fF on a net
+to the next column (tap nodes, 1.4 to 3.1 fF), 4 fF on one that reaches two or more columns (ring nodes, 3.4 to 4.8 fF
+on 8 to 18 um of Metal3) and 6 fF on one that spans the cell (N0 and N6, 6 fF). A port's wiring inside the cell is
+counted here, the run between blocks in hawburstclock.spice.} -100 -720 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=q0}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=q15}
 C {iopin.sym} -300 -320 0 0 {name=p3 lab=start_n}
@@ -64,12 +68,12 @@ C {lab_pin.sym} 280 200 0 0 {name=l22 lab=run_n}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 320 200 0 0 {name=l24 lab=VSS}
 T {pair to MP3} 340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -320 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -320 0 0 {name=MP4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -350 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 580 -320 0 0 {name=l26 lab=start_n}
 C {lab_pin.sym} 620 -290 0 0 {name=l27 lab=en}
 C {lab_pin.sym} 620 -320 0 0 {name=l28 lab=VDD}
-T {en = NAND3: start edge, start_n falls -> en rises; 2u (1.0u gave 90 ps at slow_cold and a slower en slope into ring stage 0; 2u: 69 ps, and the latency 21 ps less)} 640 -380 0 0 0.2 0.2 {}
+T {en = NAND3: start edge, start_n falls -> en rises; 4u drives en's 13 fF of wire and ring stage 0's NAND input (1.0u gave 90 ps at slow_cold before the wire loads were re-estimated, 2u 69 ps)} 640 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MP5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 580 -160 0 0 {name=l30 lab=run_n}
@@ -220,22 +224,22 @@ C {lab_pin.sym} 2380 360 0 0 {name=l126 lab=tk}
 C {lab_pin.sym} 2420 390 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2420 360 0 0 {name=l128 lab=VSS}
 T {series} 2440 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l129 lab=run_n}
 C {lab_pin.sym} 0 730 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 670 0 0 {name=l131 lab=nb}
 C {lab_pin.sym} 200 730 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 400 670 0 0 {name=l133 lab=g_n}
 C {lab_pin.sym} 400 730 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 600 670 0 0 {name=l135 lab=g}
 C {lab_pin.sym} 600 730 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 700 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 700 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 800 670 0 0 {name=l137 lab=test_n}
 C {lab_pin.sym} 800 730 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 0 {name=l139 lab=tk}
 C {lab_pin.sym} 1000 730 0 0 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -160 0 0 {name=MP17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -294,13 +298,58 @@ C {lab_pin.sym} 3280 200 0 0 {name=l178 lab=tm}
 C {lab_pin.sym} 3320 230 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 3320 200 0 0 {name=l180 lab=VSS}
 T {pair to MP21} 3340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=C7 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1200 670 0 0 {name=l181 lab=abn}
 C {lab_pin.sym} 1200 730 0 0 {name=l182 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 0 {name=l183 lab=tm}
 C {lab_pin.sym} 1400 730 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C9 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 670 0 0 {name=l185 lab=rtn}
 C {lab_pin.sym} 1600 730 0 0 {name=l186 lab=VSS}
 T {wire loads} 0 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 670 0 0 {name=l187 lab=en}
+C {lab_pin.sym} 1800 730 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 670 0 0 {name=l189 lab=run}
+C {lab_pin.sym} 2000 730 0 0 {name=l190 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2200 670 0 0 {name=l191 lab=a}
+C {lab_pin.sym} 2200 730 0 0 {name=l192 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 700 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 670 0 0 {name=l193 lab=b}
+C {lab_pin.sym} 2400 730 0 0 {name=l194 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2600 700 0 0 {name=C14 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2600 670 0 0 {name=l195 lab=nr1}
+C {lab_pin.sym} 2600 730 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 700 0 0 {name=C15 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2800 670 0 0 {name=l197 lab=ne1}
+C {lab_pin.sym} 2800 730 0 0 {name=l198 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 700 0 0 {name=C16 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 3000 670 0 0 {name=l199 lab=ne2}
+C {lab_pin.sym} 3000 730 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C17 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l201 lab=nn1}
+C {lab_pin.sym} 0 930 0 0 {name=l202 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=C18 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 200 870 0 0 {name=l203 lab=ng1}
+C {lab_pin.sym} 200 930 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C19 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 400 870 0 0 {name=l205 lab=tl1}
+C {lab_pin.sym} 400 930 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C20 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=l207 lab=tl2}
+C {lab_pin.sym} 600 930 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=C21 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l209 lab=tk1}
+C {lab_pin.sym} 800 930 0 0 {name=l210 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=C22 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 0 {name=l211 lab=tk2}
+C {lab_pin.sym} 1000 930 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=C23 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l213 lab=na1}
+C {lab_pin.sym} 1200 930 0 0 {name=l214 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 900 0 0 {name=C24 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1400 870 0 0 {name=l215 lab=t1}
+C {lab_pin.sym} 1400 930 0 0 {name=l216 lab=VSS}

@@ -14,7 +14,12 @@ TG3 has shut (no race-through); on clk's rise it shuts by cp, one inverter after
 a flop on the same clock beats by a whole clk->q (hold).
 Clear: with clk = 1 the master keeper forces x = 0, so y = z = 1 and q = 0; with clk = 0 the slave
 keeper forces z = 1. Either way the flop leaves clear holding q = 0.
-Wire loads: 0.5 fF of cparasitic on each internal net; the stack nodes n1, n2 are shared diffusion.} -100 -620 0 0 0.3 0.3 {}
+Wire loads (kit cparasitic) follow the drawn core's extraction (Magic, typical, layout/hbc_core.tcl): 0.5 fF on a node
+that two devices share by diffusion or a Metal1 link (the ring's stack and starve nodes, 0.3 to 0.6 fF), 2 fF on a net
+to the next column (tap nodes, 1.4 to 3.1 fF), 4 fF on one that reaches two or more columns (ring nodes, 3.4 to 4.8 fF
+on 8 to 18 um of Metal3) and 6 fF on one that spans the cell (N0 and N6, 6 fF). A port's wiring inside the cell is
+counted here, the run between blocks in hawburstclock.spice.
+cb gates five devices across the flop: 4 fF.} -100 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=d}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=clk}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=clr}
@@ -190,28 +195,37 @@ C {lab_pin.sym} 2980 200 0 0 {name=l110 lab=q}
 C {lab_pin.sym} 3020 230 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 3020 200 0 0 {name=l112 lab=VSS}
 T {pair to MP14} 3040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l113 lab=cb}
 C {lab_pin.sym} 0 630 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l115 lab=clrn}
 C {lab_pin.sym} 200 630 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l117 lab=x}
 C {lab_pin.sym} 400 630 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l119 lab=y}
 C {lab_pin.sym} 600 630 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l121 lab=f1}
 C {lab_pin.sym} 800 630 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l123 lab=z}
 C {lab_pin.sym} 1000 630 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l125 lab=f2}
 C {lab_pin.sym} 1200 630 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l127 lab=cp}
 C {lab_pin.sym} 1400 630 0 0 {name=l128 lab=VSS}
 T {wire loads, 0.5 fF: short nets inside one cell} 0 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 0 {name=l129 lab=q}
+C {lab_pin.sym} 1600 630 0 0 {name=l130 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1800 570 0 0 {name=l131 lab=n1}
+C {lab_pin.sym} 1800 630 0 0 {name=l132 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2000 570 0 0 {name=l133 lab=n2}
+C {lab_pin.sym} 2000 630 0 0 {name=l134 lab=VSS}

@@ -24,19 +24,19 @@ C {iopin.sym} -200 -340 0 0 {name=p5 lab=cclk}
 C {iopin.sym} -200 -310 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M11 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M11 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l101 lab=a}
 C {lab_pin.sym} 20 -430 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 20 -370 0 0 {name=l103 lab=an}
 C {lab_pin.sym} 20 -400 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M12 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l105 lab=a}
 C {lab_pin.sym} 20 -330 0 0 {name=l106 lab=an}
 C {lab_pin.sym} 20 -270 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 20 -300 0 0 {name=l108 lab=VSS}
-T {input inverter on a: P 3x N, skewed for an(rise), the latency edge; small, as it loads the ring tap; twin M31/M32 on b} -20 -250 0 0 0.2 0.2 {}
+T {input inverter on a: P about 10x N, skewed for an(rise), the latency edge, which waits on a's slow fall; twin M31/M32 on b} -20 -250 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -400 0 0 {name=M13 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -400 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 130 -400 0 0 {name=l109 lab=an}
 C {lab_pin.sym} 170 -430 0 0 {name=l110 lab=VDD}
 C {lab_pin.sym} 170 -370 0 0 {name=l111 lab=n1}
@@ -46,32 +46,32 @@ C {lab_pin.sym} 230 -400 0 0 {name=l113 lab=b}
 C {lab_pin.sym} 270 -430 0 0 {name=l114 lab=VDD}
 C {lab_pin.sym} 270 -370 0 0 {name=l115 lab=n1}
 C {lab_pin.sym} 270 -400 0 0 {name=l116 lab=VDD}
-T {NAND2 pull-ups: ph1 falls on b(fall) through M14, 1.2u keeps that path within about 100 ps of the rise at slow_cold (duty); M13 only holds n1 here, but its twin M33 lifts n2 when ph2 falls: 1.0u (0.3u cost ph2's fall 300 ps)} 130 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -300 0 0 {name=M15 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND2 pull-ups: ph1 falls on b(fall) through M14, 1.2u keeps that path within about 100 ps of the rise at slow_cold (duty); M13 only holds n1 here, but its twin M33 lifts n2 when ph2 falls: 0.6u, which lightens an (0.3u cost ph2's fall 300 ps)} 130 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -300 0 0 {name=M15 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 130 -300 0 0 {name=l117 lab=an}
 C {lab_pin.sym} 170 -330 0 0 {name=l118 lab=n1}
 C {lab_pin.sym} 170 -270 0 0 {name=l119 lab=s1}
 C {lab_pin.sym} 170 -300 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -200 0 0 {name=M16 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -200 0 0 {name=M16 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 130 -200 0 0 {name=l121 lab=b}
 C {lab_pin.sym} 170 -230 0 0 {name=l122 lab=s1}
 C {lab_pin.sym} 170 -170 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 170 -200 0 0 {name=l124 lab=VSS}
-T {NAND2 stack: n1(fall) is the latency edge; an, the late input, on top next to n1 and wider (2u, an is internal); b at the bottom 1.2u, to keep the tap's load small} 190 -260 0 0 0.2 0.2 {}
+T {NAND2 stack: n1(fall) is the latency edge; an, the late input, on top next to n1 (3u, an is internal); b at the bottom 2u} 190 -260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M17 l=0.13u w=4.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M17 l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -400 0 0 {name=l125 lab=n1}
 C {lab_pin.sym} 420 -430 0 0 {name=l126 lab=VDD}
 C {lab_pin.sym} 420 -370 0 0 {name=l127 lab=p1a}
 C {lab_pin.sym} 420 -400 0 0 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M18 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M18 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 0 {name=l129 lab=n1}
 C {lab_pin.sym} 420 -330 0 0 {name=l130 lab=p1a}
 C {lab_pin.sym} 420 -270 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 420 -300 0 0 {name=l132 lab=VSS}
-T {driver stage 1: P 3x N, skewed for p1a(rise); fanout about 2.5 from the NAND} 380 -460 0 0 0.2 0.2 {}
+T {driver stage 1: P 5x N, skewed for p1a(rise)} 380 -460 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 -400 0 0 {name=M19 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -400 0 0 {name=M19 l=0.13u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 -400 0 0 {name=l133 lab=p1a}
 C {lab_pin.sym} 570 -430 0 0 {name=l134 lab=VDD}
 C {lab_pin.sym} 570 -370 0 0 {name=l135 lab=p1b}
@@ -81,34 +81,34 @@ C {lab_pin.sym} 530 -300 0 0 {name=l137 lab=p1a}
 C {lab_pin.sym} 570 -330 0 0 {name=l138 lab=p1b}
 C {lab_pin.sym} 570 -270 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 570 -300 0 0 {name=l140 lab=VSS}
-T {driver stage 2: N as wide as P, skewed for p1b(fall); about 2.5x stage 1} 530 -250 0 0 0.2 0.2 {}
+T {driver stage 2: N 1.6x P, skewed for p1b(fall)} 530 -250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=M21 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -400 0 0 {name=l141 lab=p1b}
 C {lab_pin.sym} 720 -430 0 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 720 -370 0 0 {name=l143 lab=ph1}
 C {lab_pin.sym} 720 -400 0 0 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=M22 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=M22 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -300 0 0 {name=l145 lab=p1b}
 C {lab_pin.sym} 720 -330 0 0 {name=l146 lab=ph1}
 C {lab_pin.sym} 720 -270 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 720 -300 0 0 {name=l148 lab=VSS}
-T {output stage: 54u, P 2.9x N for ph1(rise); 275 fF in about 3 fanouts: 61/81 ps edges at typical} 680 -250 0 0 0.2 0.2 {}
+T {output stage: 50u, P 4x N for ph1(rise) into 275 fF} 680 -250 0 0 0.2 0.2 {}
 
 T {ph2 path: the twin of the ph1 path, a and b swapped} -200 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M31 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M31 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l201 lab=b}
 C {lab_pin.sym} 20 -30 0 0 {name=l202 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l203 lab=bn}
 C {lab_pin.sym} 20 0 0 0 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M32 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l205 lab=b}
 C {lab_pin.sym} 20 70 0 0 {name=l206 lab=bn}
 C {lab_pin.sym} 20 130 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l208 lab=VSS}
 T {input inverter on b: twin of M11/M12} -20 150 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M33 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 130 0 0 0 {name=l209 lab=bn}
 C {lab_pin.sym} 170 -30 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 170 30 0 0 {name=l211 lab=n2}
@@ -119,31 +119,31 @@ C {lab_pin.sym} 270 -30 0 0 {name=l214 lab=VDD}
 C {lab_pin.sym} 270 30 0 0 {name=l215 lab=n2}
 C {lab_pin.sym} 270 0 0 0 {name=l216 lab=VDD}
 T {NAND2 pull-ups: twins of M13/M14} 130 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 100 0 0 {name=M35 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 100 0 0 {name=M35 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 130 100 0 0 {name=l217 lab=bn}
 C {lab_pin.sym} 170 70 0 0 {name=l218 lab=n2}
 C {lab_pin.sym} 170 130 0 0 {name=l219 lab=s2}
 C {lab_pin.sym} 170 100 0 0 {name=l220 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M36 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M36 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 130 200 0 0 {name=l221 lab=a}
 C {lab_pin.sym} 170 170 0 0 {name=l222 lab=s2}
 C {lab_pin.sym} 170 230 0 0 {name=l223 lab=VSS}
 C {lab_pin.sym} 170 200 0 0 {name=l224 lab=VSS}
 T {NAND2 stack: twin of M15/M16 (bn on top, a at the bottom, as b is in the ph1 path)} 190 140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M37 l=0.13u w=4.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M37 l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l225 lab=n2}
 C {lab_pin.sym} 420 -30 0 0 {name=l226 lab=VDD}
 C {lab_pin.sym} 420 30 0 0 {name=l227 lab=p2a}
 C {lab_pin.sym} 420 0 0 0 {name=l228 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M38 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M38 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l229 lab=n2}
 C {lab_pin.sym} 420 70 0 0 {name=l230 lab=p2a}
 C {lab_pin.sym} 420 130 0 0 {name=l231 lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l232 lab=VSS}
 T {driver stage 1: twin of M17/M18} 380 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=M39 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=M39 l=0.13u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 0 0 0 {name=l233 lab=p2a}
 C {lab_pin.sym} 570 -30 0 0 {name=l234 lab=VDD}
 C {lab_pin.sym} 570 30 0 0 {name=l235 lab=p2b}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l241 lab=p2b}
 C {lab_pin.sym} 720 -30 0 0 {name=l242 lab=VDD}
 C {lab_pin.sym} 720 30 0 0 {name=l243 lab=ph2}
 C {lab_pin.sym} 720 0 0 0 {name=l244 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M42 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M42 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 100 0 0 {name=l245 lab=p2b}
 C {lab_pin.sym} 720 70 0 0 {name=l246 lab=ph2}
 C {lab_pin.sym} 720 130 0 0 {name=l247 lab=VSS}
@@ -215,20 +215,20 @@ C {lab_pin.sym} 570 530 0 0 {name=l331 lab=VSS}
 C {lab_pin.sym} 570 500 0 0 {name=l332 lab=VSS}
 T {dummy stage 2: twin of M53/M54, so cb sees cclk's gate load; cbd carries no load} 530 550 0 0 0.2 0.2 {}
 
-T {wire loads (kit cap_cpara): 0.5 to 2 fF on local nets, 10 fF on the phase nets, 5 fF on cclk} 900 -600 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -400 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
+T {Wire loads (kit cparasitic) follow the drawn core's extraction (Magic, typical, layout/hbc_core.tcl): 0.5 fF on a node that two devices share by diffusion or a Metal1 link (the ring's stack and starve nodes, 0.3 to 0.6 fF), 2 fF on a net to the next column (tap nodes, 1.4 to 3.1 fF), 4 fF on one that reaches two or more columns (ring nodes, 3.4 to 4.8 fF on 8 to 18 um of Metal3) and 6 fF on one that spans the cell (N0 and N6, 6 fF). A port's wiring inside the cell is counted here, the run between blocks in hawburstclock.spice. p1b and p2b feed the output stages' gate combs: 6 fF. ph1 and ph2 10 fF each in the cell.} 900 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 900 -400 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 0 {name=l401 lab=a}
 C {lab_pin.sym} 900 -370 0 0 {name=l402 lab=VSS}
 T {a: in-cell routing to three gates} 920 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -400 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 -400 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1100 -430 0 0 {name=l403 lab=b}
 C {lab_pin.sym} 1100 -370 0 0 {name=l404 lab=VSS}
 T {b: same as a} 1120 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -300 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 -300 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 0 {name=l405 lab=an}
 C {lab_pin.sym} 900 -270 0 0 {name=l406 lab=VSS}
 T {an: local} 920 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -300 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 -300 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 0 {name=l407 lab=bn}
 C {lab_pin.sym} 1100 -270 0 0 {name=l408 lab=VSS}
 T {bn: local} 1120 -300 0 0 0.2 0.2 {}
@@ -240,27 +240,27 @@ C {sg13g2_pr/cap_cpara.sym} 1100 -200 0 0 {name=C6 model=cparasitic C=0.5f spice
 C {lab_pin.sym} 1100 -230 0 0 {name=l411 lab=s2}
 C {lab_pin.sym} 1100 -170 0 0 {name=l412 lab=VSS}
 T {s2: stack node} 1120 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -100 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 -100 0 0 {name=C7 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 0 {name=l413 lab=n1}
 C {lab_pin.sym} 900 -70 0 0 {name=l414 lab=VSS}
 T {n1: local} 920 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -100 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 -100 0 0 {name=C8 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1100 -130 0 0 {name=l415 lab=n2}
 C {lab_pin.sym} 1100 -70 0 0 {name=l416 lab=VSS}
 T {n2: local} 1120 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C9 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l417 lab=p1a}
 C {lab_pin.sym} 900 30 0 0 {name=l418 lab=VSS}
 T {p1a: local} 920 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C10 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l419 lab=p2a}
 C {lab_pin.sym} 1100 30 0 0 {name=l420 lab=VSS}
 T {p2a: local} 1120 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=C11 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 900 70 0 0 {name=l421 lab=p1b}
 C {lab_pin.sym} 900 130 0 0 {name=l422 lab=VSS}
 T {p1b: to the wide output stage} 920 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=C12 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1100 70 0 0 {name=l423 lab=p2b}
 C {lab_pin.sym} 1100 130 0 0 {name=l424 lab=VSS}
 T {p2b: to the wide output stage} 1120 100 0 0 0.2 0.2 {}
@@ -272,11 +272,11 @@ C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C14 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1100 170 0 0 {name=l427 lab=ph2}
 C {lab_pin.sym} 1100 230 0 0 {name=l428 lab=VSS}
 T {ph2: long phase net in the cell} 1120 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=C15 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l429 lab=ca}
 C {lab_pin.sym} 900 330 0 0 {name=l430 lab=VSS}
 T {ca: local} 920 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=C16 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l431 lab=cb}
 C {lab_pin.sym} 1100 330 0 0 {name=l432 lab=VSS}
 T {cb: local, as ca} 1120 300 0 0 0.2 0.2 {}
@@ -284,7 +284,7 @@ C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=C17 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 900 370 0 0 {name=l433 lab=cclk}
 C {lab_pin.sym} 900 430 0 0 {name=l434 lab=VSS}
 T {cclk: start of the clock net to the counter} 920 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 400 0 0 {name=C18 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 400 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 0 {name=l435 lab=cbd}
 C {lab_pin.sym} 1100 430 0 0 {name=l436 lab=VSS}
 T {cbd: dummy output, local} 1120 400 0 0 0.2 0.2 {}

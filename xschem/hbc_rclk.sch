@@ -8,7 +8,12 @@ K {}
 V {}
 S {}
 E {}
-T {hbc_rclk: rclk = q0 & test (NAND2 + inverter); test = 0 holds rclk low} -200 -300 0 0 0.3 0.3 {}
+T {hbc_rclk: rclk = q0 & test (NAND2 + inverter); test = 0 holds rclk low.
+Wire loads (kit cparasitic) follow the drawn core's extraction (Magic, typical, layout/hbc_core.tcl): 0.5 fF on a node
+that two devices share by diffusion or a Metal1 link (the ring's stack and starve nodes, 0.3 to 0.6 fF), 2 fF on a net
+to the next column (tap nodes, 1.4 to 3.1 fF), 4 fF on one that reaches two or more columns (ring nodes, 3.4 to 4.8 fF
+on 8 to 18 um of Metal3) and 6 fF on one that spans the cell (N0 and N6, 6 fF). A port's wiring inside the cell is
+counted here, the run between blocks in hawburstclock.spice.} -200 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=q0}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=test}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=rclk}
@@ -50,7 +55,7 @@ C {lab_pin.sym} 320 -110 0 0 {name=l22 lab=rclk}
 C {lab_pin.sym} 320 -50 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 320 -80 0 0 {name=l24 lab=VSS}
 T {output pull-down: 20 fF tester input at 10 MHz} 280 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 500 -230 0 0 {name=l25 lab=nd}
 C {lab_pin.sym} 500 -170 0 0 {name=l26 lab=VSS}
 T {wire: nd, short local net} 520 -200 0 0 0.2 0.2 {}

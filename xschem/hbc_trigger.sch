@@ -12,7 +12,12 @@ armed = NAND(setn_a, arm_n), arm_n = NAND3(armed, start_n, k); cleared by start,
 start_n = AOI22(sb, armed; start, k): strobe's fall sets it in two gates (input inverter, AOI22 pull-down);
 start = !start_n holds it through the start.k branch until run rises or init; start_n = 1 at rest.
 start clears armed, and no new set while start_n = 0 or run = 1: a strobe held low or bouncing starts one burst.
-Wire loads: 0.5 fF cparasitic on each internal net (1 fF on sb, which spans the latch); stack nodes are shared diffusion.} -100 -720 0 0 0.3 0.3 {}
+Wire loads (kit cparasitic) follow the drawn core's extraction (Magic, typical, layout/hbc_core.tcl): 0.5 fF on a node
+that two devices share by diffusion or a Metal1 link (the ring's stack and starve nodes, 0.3 to 0.6 fF), 2 fF on a net
+to the next column (tap nodes, 1.4 to 3.1 fF), 4 fF on one that reaches two or more columns (ring nodes, 3.4 to 4.8 fF
+on 8 to 18 um of Metal3) and 6 fF on one that spans the cell (N0 and N6, 6 fF). A port's wiring inside the cell is
+counted here, the run between blocks in hawburstclock.spice.
+k gates six devices across the cell: 6 fF.} -100 -720 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=strobe}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=init}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=run}
@@ -20,12 +25,12 @@ C {iopin.sym} -300 -180 0 0 {name=p4 lab=start_n}
 C {iopin.sym} -420 -180 0 0 {name=p7 lab=start}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=strobe}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=sb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {input p: sb's rise is the start edge; 3.25:1 to MN1 puts the trip at 0.51 (ss, cold) to 0.54 (ff, hot) of VDD; wide, as at 1.08 V and -40 C both devices are weak near VDD/2} 40 -60 0 0 0.2 0.2 {}
+T {input p: sb's rise is the start edge; 6.25:1 to MN1 puts the trip at 0.525 (ss, cold) to 0.587 (ff, hot) of VDD, within 10% of VDD/2, and early on the falling strobe; wide, as at 1.08 V and -40 C both devices are weak near VDD/2 (5.2u: 42 ps later at slow_cold with the estimated wire loads)} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=sb}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=strobe}
@@ -188,13 +193,13 @@ C {lab_pin.sym} 2080 0 0 0 {name=l110 lab=k}
 C {lab_pin.sym} 2120 30 0 0 {name=l111 lab=start_n}
 C {lab_pin.sym} 2120 0 0 0 {name=l112 lab=VDD}
 T {parallel with MP15} 2140 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MN13 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MN13 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l113 lab=start_n}
 C {lab_pin.sym} 1780 200 0 0 {name=l114 lab=sb}
 C {lab_pin.sym} 1820 230 0 0 {name=l115 lab=nc1}
 C {lab_pin.sym} 1820 200 0 0 {name=l116 lab=VSS}
-T {start edge: sb, the late input, next to the output; 2.4u: start_n falls 113 ps after sb at slow_cold (1.6u: 129 ps; net of the wider gate's load on sb, en rises 13 ps sooner)} 1840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=MN14 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start edge: sb, the late input, next to the output; 3.6u, as start_n carries about 9 fF of wire to the control block and the latches} 1840 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=MN14 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 0 {name=l117 lab=nc1}
 C {lab_pin.sym} 1780 360 0 0 {name=l118 lab=armed}
 C {lab_pin.sym} 1820 390 0 0 {name=l119 lab=VSS}
@@ -212,40 +217,67 @@ C {lab_pin.sym} 2080 360 0 0 {name=l126 lab=k}
 C {lab_pin.sym} 2120 390 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2120 360 0 0 {name=l128 lab=VSS}
 T {series: released by run or init} 2140 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP17 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l130 lab=start_n}
 C {lab_pin.sym} 2420 30 0 0 {name=l131 lab=start}
 C {lab_pin.sym} 2420 0 0 0 {name=l132 lab=VDD}
-T {start = !start_n: one gate to the hold, faster than armed's two-gate clear; 2u, as start drives the ring's start pull-down (XMNF0, 1u) and must rise with en (0.3u: start rose 100 ps after en at slow_cold and stage 0's first fall waited on it, 96 ps of latency)} 2440 -60 0 0 0.2 0.2 {}
+T {start = !start_n: one gate to the hold, faster than armed's two-gate clear; 5u, as start drives the ring's start pull-down (XMNF0, 1u) and about 15 fF of wire, and must rise with en (0.3u: start rose 100 ps after en at slow_cold and stage 0's first fall waited on it, 96 ps of latency)} 2440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MN17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 0 {name=l133 lab=start}
 C {lab_pin.sym} 2380 200 0 0 {name=l134 lab=start_n}
 C {lab_pin.sym} 2420 230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 2420 200 0 0 {name=l136 lab=VSS}
 T {pair to MP17: 0.5u, start falls soon after run rises, well before stage 0 falls again} 2440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l137 lab=sb}
 C {lab_pin.sym} 0 730 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 670 0 0 {name=l139 lab=sx}
 C {lab_pin.sym} 200 730 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 400 670 0 0 {name=l141 lab=k}
 C {lab_pin.sym} 400 730 0 0 {name=l142 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 670 0 0 {name=l143 lab=setn_a}
 C {lab_pin.sym} 600 730 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 700 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 700 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 800 670 0 0 {name=l145 lab=armed}
 C {lab_pin.sym} 800 730 0 0 {name=l146 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 0 {name=l147 lab=arm_n}
 C {lab_pin.sym} 1000 730 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1200 670 0 0 {name=l149 lab=start}
 C {lab_pin.sym} 1200 730 0 0 {name=l150 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 0 {name=l151 lab=pc}
 C {lab_pin.sym} 1400 730 0 0 {name=l152 lab=VSS}
 T {wire loads} 0 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C9 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1600 670 0 0 {name=l153 lab=start_n}
+C {lab_pin.sym} 1600 730 0 0 {name=l154 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1800 670 0 0 {name=l155 lab=nk1}
+C {lab_pin.sym} 1800 730 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2000 670 0 0 {name=l157 lab=ns1}
+C {lab_pin.sym} 2000 730 0 0 {name=l158 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2200 670 0 0 {name=l159 lab=ns2}
+C {lab_pin.sym} 2200 730 0 0 {name=l160 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 700 0 0 {name=C13 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2400 670 0 0 {name=l161 lab=na1}
+C {lab_pin.sym} 2400 730 0 0 {name=l162 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2600 700 0 0 {name=C14 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2600 670 0 0 {name=l163 lab=nb1}
+C {lab_pin.sym} 2600 730 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 700 0 0 {name=C15 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2800 670 0 0 {name=l165 lab=nb2}
+C {lab_pin.sym} 2800 730 0 0 {name=l166 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 700 0 0 {name=C16 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 3000 670 0 0 {name=l167 lab=nc1}
+C {lab_pin.sym} 3000 730 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C17 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l169 lab=nc2}
+C {lab_pin.sym} 0 930 0 0 {name=l170 lab=VSS}
