@@ -7,6 +7,7 @@
 #   make test       the project's own tests (measurement code, planted faults)
 #   make signoff    signoff run on every configuration in signoff/
 #   make crossings  outside CI: each block's shortest bench at the crossings (sweeps/crossings.toml)
+#                   and the bad-strobe bench at three corners (sweeps/bad_strobe.toml)
 #   make mismatch   outside CI: the burst on 8 fixed-seed mismatch samples at slow_cold
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -71,12 +72,13 @@ signoff: netlists
 
 # Outside CI (an hour or more; SWEEP_JOBS runs at once, three unless set): the results, failures
 # too, go in doc/crossings.md with the commit that made them; the table is
-# $(SWEEP_OUT)/<name>/spec/table.md.
+# $(SWEEP_OUT)/<name>/spec/table.md; both sweeps run, and the target fails if either does.
 SWEEP_OUT ?= build
 SWEEP_JOBS ?= 3
 crossings: netlists
 	@mkdir -p $(SWEEP_OUT) && echo "commit $$(git describe --always --dirty --abbrev=7)" | tee $(SWEEP_OUT)/crossings.commit
-	signoff run sweeps/crossings.toml -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/crossings
+	signoff run sweeps/crossings.toml -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/crossings; status=$$?; \
+	signoff run sweeps/bad_strobe.toml -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/bad_strobe || status=1; exit $$status
 
 mismatch: netlists
 	@mkdir -p $(SWEEP_OUT) && echo "commit $$(git describe --always --dirty --abbrev=7)" | tee $(SWEEP_OUT)/mismatch.commit
