@@ -19,7 +19,8 @@ rpar shape_n 0 1meg
 .control
 .include benches/power_up.inc
 setplot const
-let sh = @vpar[dc]
+* rounded: the parameter can read 3 + 4e-16
+let sh = floor(@vpar[dc] + 0.5)
 let ts = 2.5e-6
 let tstop = 2.85e-6
 * corners {time, level} of the shape at the source (1.2 V at rest)
