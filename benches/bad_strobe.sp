@@ -7,7 +7,7 @@ hawburstclock bad_strobe: a runt, a bouncing fall and a slow ramp on the strobe,
 *      then stays low for 100 ns
 *   3  slow ramp: the source falls from 1.2 V to 0 over 2 us from 2.5 us and stays low
 * The source drives the pin through the fixture's kit buffer, rppd and MIM, so the bounces
-* reach the pin as swings of about 0.35 to 0.85 V and the ramp as a fall of some 20 ns
+* reach the pin as swings of about 0.35 to 0.85 V and the ramp as a fall of 14 to 15 ns
 * (10 to 90%; printed as strobe_fall_ns). The IP must either ignore the strobe or give one
 * whole burst: benches/bad_strobe_measure.py judges the record from the strobe's first fall at
 * the pin to its end, which holds the burst and 80 ns or more after it at every corner.

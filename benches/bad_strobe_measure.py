@@ -2,9 +2,11 @@
 """Figures of one badly shaped strobe (runt, bouncing fall, slow ramp) from a whole-circuit record.
 
 Reads the wrdata table of benches/bad_strobe.sp (time, strobe, ph1, ph2 and the supply). The
-window runs from the strobe's first half-supply fall after --after to the end of the record,
-whatever the strobe does after it (a bounce falls more than once). The IP must either ignore
-the strobe or give exactly one whole burst:
+window runs from the strobe's first fall through 90% of the supply after --after to the end of
+the record, whatever the strobe does after it (a bounce falls more than once). It opens there
+and not at half supply because on a slow ramp the trigger, which trips a little above half
+supply, starts the burst before the strobe reaches half. The IP must either ignore the strobe
+or give exactly one whole burst:
 
   started          1 when either phase pulses in the window, 0 when the strobe was ignored
   edges            rising half-supply crossings of ph1, then of ph2 (0 or 32)
@@ -26,9 +28,10 @@ import burst_measure as bm
 
 
 def strobe_window(columns, supply_name, after=0.0):
-    """Figures of the window from the first strobe fall after the time after to the record's end."""
+    """Figures of the window from the strobe's first fall through 90% of the supply after the time
+    after to the record's end."""
     time, supply = bm._time_and_supply(columns, supply_name, "strobe")
-    falls = [fall for fall in bm.crossings(time, columns["strobe"], supply / 2, False) if fall >= after]
+    falls = [fall for fall in bm.crossings(time, columns["strobe"], 0.9 * supply, False) if fall >= after]
     if not falls:
         raise bm.MeasureError("the strobe never falls")
     start, stop = falls[0], time[-1]
@@ -53,7 +56,7 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata file: time, strobe, ph1, ph2 and the supply")
     parser.add_argument("--supply", default="vsrc", help="column of the supply voltage")
     parser.add_argument("--after", type=float, default=0.0, metavar="SECONDS",
-                        help="the window starts at the first strobe fall from this time on")
+                        help="the window starts at the first strobe fall (90%% of the supply) from this time on")
     args = parser.parse_args(argv)
     try:
         figures = strobe_window(bm.read_table(args.table), bm._plain(args.supply), args.after)

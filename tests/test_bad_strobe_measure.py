@@ -141,3 +141,23 @@ def test_garbled_line_fails(tmp_path, capsys):
 
 def test_missing_file_fails(tmp_path):
     assert bsm.main([str(tmp_path / "absent.dat")]) == 1
+
+
+def test_slow_ramp_burst_starting_before_half_supply(tmp_path, capsys):
+    """A strobe falling over 20 ns: the first ph1 rise comes before the strobe reaches half
+    supply (the trigger trips above it) and still counts; at half supply it would be left out."""
+    ramp = [(0.0, VDD), (10e-9, VDD), (30e-9, 0.0), (200e-9, 0.0), (200e-9 + EDGE, VDD)]
+    one, two = burst(first_rise=19e-9)
+    signals = {"strobe": ramp, "ph1": pulse_corners(one), "ph2": pulse_corners(two), "vsrc": SUPPLY}
+    code, found = run(tmp_path, capsys, signals, 400e-9)
+    assert code == 0
+    assert found["edges"] == [32, 32]
+    assert found["edges_mod32"] == [0, 0]
+
+
+def test_strobe_that_never_leaves_the_top_fails(tmp_path, capsys):
+    """A dip to 95% of the supply is no fall: the table gives no window."""
+    signals = bounce_and_burst()
+    signals["strobe"] = [(0.0, VDD), (10e-9, VDD), (11e-9, 0.95 * VDD), (12e-9, VDD)]
+    code, found = run(tmp_path, capsys, signals, 400e-9)
+    assert code == 1 and not found
