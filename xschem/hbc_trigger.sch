@@ -25,13 +25,13 @@ C {iopin.sym} -300 -180 0 0 {name=p4 lab=start_n}
 C {iopin.sym} -420 -180 0 0 {name=p7 lab=start}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=strobe}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=sb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {input p: sb's rise is the start edge; 6.25:1 to MN1 puts the trip at 0.525 (ss, cold) to 0.587 (ff, hot) of VDD, within 10% of VDD/2, and early on the falling strobe; wide, as at 1.08 V and -40 C both devices are weak near VDD/2 (5.2u: 42 ps later at slow_cold with the estimated wire loads)} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input p: sb's rise is the start edge; 3.33:1 to MN1 puts the trip at 0.51 (ss, cold) to 0.54 (ff, hot) of VDD; wide, as at 1.08 V and -40 C both devices are weak near VDD/2 (5.2u/1.6u: 35 ps more latency at slow_cold). A higher trip (10u/1.6u, 0.525 to 0.587) gained 28 ps more, but on a strobe falling over 14 ns at fast_hot ngspice stopped with 'timestep too small' on vdd as sb began to rise} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=sb}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=strobe}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
