@@ -275,7 +275,7 @@ T {timer switch: charges tm while a = b = 1} 3040 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3020 0 0 0 {name=RT w=0.5e-6 l=70e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -30 0 0 {name=l161 lab=t1}
 C {lab_pin.sym} 3020 30 0 0 {name=l163 lab=tm}
-T {timer resistor: 150 sq of rhigh, about 200 kohm. With CT the timer is an RC of the kit's passives that fires at a fixed fraction of VDD, so its delay does not follow the devices' speed as the ring's overlap does; rhigh (-2300 ppm/K) lengthens it when cold. rest_timer (signoff/crossings.toml, schematic): 5.0 ns at ss, 1.2 V, 27 C with bcs passives to 9.6 ns at ff, 1.32 V, -40 C with wcs, 2.8 to 4.0 times the overlap} 3040 -60 0 0 0.2 0.2 {}
+T {timer resistor: 150 sq of rhigh, about 200 kohm. With CT the timer is an RC of the kit's passives that fires at a fixed fraction of VDD, so its delay does not follow the devices' speed as the ring's overlap does; rhigh (-2300 ppm/K) lengthens it when cold. rest_timer (signoff/crossings.toml, schematic): 5.0 ns at ss, 1.2 V, 27 C with bcs passives to 9.6 ns at ff, 1.32 V, -40 C with wcs, 2.8 to 4.0 times the overlap; 3.8 ns at fast_hot (1.98 times), 12.2 ns at slow_cold, the longest. A long timer only holds the latch shut after the ring stops: tester mode entered within that time starts that much later} 3040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MN19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 0 {name=l165 lab=tm}
 C {lab_pin.sym} 2980 200 0 0 {name=l166 lab=abn}
