@@ -1,8 +1,9 @@
 hawburstclock rest_timer: the test latch's rest timer against the longest a-and-b overlap (R13)
-* hbc_ctrl lets test through its latch at rest (a and b both high for longer than a timer: a
-* long PMOS charging a MOS gate, abn -> tm -> rtn) or in the ph2 window (a = 1, b = 0). While
-* the ring runs, a and b are both high for 3 of its 14 stage delays each period; were the timer
-* shorter than that, the latch would open mid-cycle and a change of test could cut a pulse.
+* hbc_ctrl lets test through its latch at rest (a and b both high for longer than a timer: an
+* rhigh resistor charging a MIM capacitor, abn -> tm -> rtn) or in the ph2 window (a = 1,
+* b = 0). While the ring runs, a and b are both high for 3 of its 14 stage delays each period;
+* were the timer shorter than that, the latch would open mid-cycle and a change of test could
+* cut a pulse.
 * The slowest ring (code 0) at the corner gives the longest overlap.
 * Circuit: hbc_ctrl with hbc_core (bias, DAC at code 0, ring) and the phase block loading a and
 * b as in the IP (spice/hawburstclock.spice), counter absent (q0 = q15 = 0: run = 0) and start_n
@@ -31,10 +32,10 @@ xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 * estimated wire loads of the nets between blocks, as in spice/hawburstclock.spice
-xw_cclk cclk 0 cparasitic c=10f
-xw_a a 0 cparasitic c=2f
-xw_b b 0 cparasitic c=2f
-xw_en en 0 cparasitic c=2f
+xw_cclk cclk 0 cparasitic c=55f
+xw_a a 0 cparasitic c=10f
+xw_b b 0 cparasitic c=10f
+xw_en en 0 cparasitic c=5f
 .save v(a) v(b) v(en) v(xctrl.abn) v(xctrl.rtn)
 
 .control
