@@ -167,6 +167,38 @@ estimated wire loads; no layout exists yet.
   block benches. Fix there: a 5 ns supply ramp with init high. The whole-circuit benches reach
   their operating point by source stepping (checked in each log: no transient fallback).
 
+- **Rest timer short at ff, 1.32 V, -40 C (R17).** Cause: a PMOS current into a MOS gate is
+  fastest exactly where the ring's a-and-b overlap does not shrink (fast devices, high supply,
+  cold): rest_timer_margin 1.25 there, 1.12 with wcs passives. Fix: an RC of kit passives (a
+  0.6u switch, rhigh w=0.5u l=70u, about 200 kohm, into 30 fF of MIM): margins 1.98 to 4.88 over
+  the CI corners and four crossings (`signoff run signoff/crossings.toml` and `signoff sim ...
+  rest_timer --corner fast_hot,slow_cold` at 4e25145). The longest timer is now 12.2 ns at
+  slow_cold; it only delays a tester-mode entry made within 12 ns of a ring stop.
+- **test_exit stop at ss, 1.2 V, 27 C with res and cap bcs (R17).** Cause: the timer node tm, on
+  a MOS-gate capacitor, crossed rtn's threshold slowly while ngspice's step had grown to 0.67
+  ns, and rtn, nb, g_n and g (0.5 fF each) switched within that one step, so Newton failed at
+  every cut (a probe deck from power-up stopped at 2.68028 us, as the sweep did). Each of an
+  18 fF MIM timer capacitor or 2 to 4 fF on those four nodes alone ran it through; the circuit
+  now has both. Both halves ran through with every test_exit row met (`signoff sim
+  sweeps/crossings.toml test_exit --corner ss_res_bcs` at 4e25145: 32, 32, 64 pulses a phase,
+  widths 0.994 to 1.002).
+- **Latency with re-estimated wire loads (R18, open).** Cause: the small cells' loads
+  re-estimated from the core's extraction (0.5 fF on a diffusion-shared node, 2 fF to the next
+  column, 4 fF across columns, 6 fF across the cell; 0.3 fF/um and 0.5 fF a terminal between
+  blocks: a and b 10 fF, cclk 55 fF) moved the slow_cold latency from 1.297 to 1.564 ns (a
+  one-strobe deck from power-up at code 20, core extracted). Attempts on that deck: input PMOS
+  8u and its an inverter 2.4u, 1.483 ns (estimate); with the AOI start pull-down 3.6u and the
+  decode's NAND stack, 1.451; with the input PMOS 10u and the en and start pull-ups 3u, 1.415;
+  with the drivers skewed toward ph1's rise, 1.399; with en 4u, start 5u, the an inverter 3.2u
+  and p1a 6.4u, 1.368 (burst bench, signoff sim at 00d89fa). The 10u input stage tripped at up
+  to 0.587 of VDD and stopped ngspice on the slow ramp at fast_hot, so the input is 8u/2.4u:
+  1.396 ns (burst bench at slow_cold, 4e25145; start_n 0.387, en 0.458, a 1.009 ns), inside the
+  1.5 ns row and short of the 1.35 ns margin. The duty at slow_cold rose to 30.4 to 31.9%
+  (limit 34) with the driver skew.
+- **Slow strobe ramp stopped ngspice at fast_hot.** Cause: with the input stage at 10u/1.6u or
+  8u/1.6u (trip up to 0.587 of VDD) ngspice stopped at 3.394 us on vdd as the input's output
+  began to rise on the 15 ns ramp. Fix: 8u/2.4u (trip 0.51 to 0.54 of VDD).
+
 ## Whole-circuit benches
 
 - **`reset` undid the supply and the held code.** Cause: the burst bench altered the supply
@@ -223,6 +255,15 @@ estimated wire loads; no layout exists yet.
   A probe with the largest step 0.25 ns in test_exit's second transient (both ss_res_bcs run
   decks copied) ran both halves through with every test_exit row met, about 18% longer a run;
   not applied, as no CI run has tried it (doc/crossings.md).
+
+- **Unpadded strobe (R21).** With the 20 ps corners removed from the strobe source, the burst at
+  slow_cold and the bad-strobe bench (runt, bounce, slow ramp at typical, slow_cold and
+  fast_hot) ran through on the circuit with the R17 and R18 loads (4e25145). The review's stop,
+  0.87 ns after the first fall at slow_cold, did not recur on a one-strobe deck of the old
+  circuit either, so which change cured it is not shown.
+- **bad_strobe bench slips.** `.param shape=3` read as 3 + 4.4e-16 and failed an exact compare
+  (the deck rounds it); a window opening at half supply dropped the first pulse on the slow ramp,
+  where the burst starts about 40 ps before the pin reaches half (it opens at the 90% fall).
 
 ## Sign-off run time (R7, the 30-minute aim)
 
