@@ -1,21 +1,21 @@
-hawburstclock burst: trim in tester mode at 1.2 V and 27 C, then two strobes 1 us apart at the corner
-* The whole circuit on transistors (benches/top_fixture.inc). First the trim search
-* (benches/trim_search.inc) runs the ring free in tester mode at 1.2 V and 27 C, each transient
-* from power-up, and picks the code nearest 160 MHz on ph1. Then, with that code held, the
-* circuit powers up at the corner's supply and temperature (benches/power_up.inc: init held to
-* 2 us) and two strobes fall 1 us apart, at 2.5 and 3.5 us (a 1 MHz strobe rate); the record
-* ends 1 us after the second. benches/burst_measure.py reads the waveforms and prints the
-* figures of each burst; the average supply current over one whole strobe period (first strobe
-* to second: the first burst and the idle time after it) is measured here. (A third strobe, as
-* before, added about a fifth of the bench's time and nothing that the second does not show.)
+hawburstclock burst: the code of the core at 1.2 V and 27 C held, then two strobes 1 us apart at the corner
+* The whole circuit on transistors (benches/top_fixture.inc). benches/whole_circuit.py first
+* finds the trim code on the core (benches/trim_core.sp: the code nearest 160 MHz at 1.2 V and
+* 27 C) and gives it to this deck; run plainly, the deck searches it on the whole circuit in
+* tester mode (benches/trim_code.inc). Then, with that code held, the circuit powers up at the
+* corner's supply and temperature (benches/power_up.inc: init held to 2 us) and two strobes
+* fall 1 us apart, at 2.5 and 3.5 us (a 1 MHz strobe rate); the record ends 1 us after the
+* second. benches/burst_measure.py reads the waveforms and prints the figures of each burst;
+* the average supply current over one whole strobe period (first strobe to second: the first
+* burst and the idle time after it) is measured here.
 .include benches/top_fixture.inc
 * The latency's inner nets, for its parts (printed, gating nothing).
 .save v(xdut.start_n) v(xdut.en) v(xdut.a)
 
 .control
 set tcorner = $temp
-* ---- Trim: tester mode at 1.2 V and 27 C, no strobe (the code is left held).
-.include benches/trim_tester_mode.inc
+* ---- Trim code, left on the code sources
+.include benches/trim_code.inc
 * ---- Bursts at the corner from power-up, the code held.
 .include benches/power_up.inc
 alterparam ttest_on = 1

@@ -1,6 +1,6 @@
 hawburstclock burst_close: strobes 260 ns apart, one inside a burst, one in the drain
-* The whole circuit on transistors (benches/top_fixture.inc), trimmed in tester mode at 1.2 V
-* and 27 C as in the burst bench, then at the corner in one transient from power-up
+* The whole circuit on transistors (benches/top_fixture.inc) at the code of the core at 1.2 V
+* and 27 C, found as in the burst bench, then at the corner in one transient from power-up
 * (benches/power_up.inc: init held to 2 us), strobes (each low for 40 ns) at 2.5 us (burst A),
 * 2.6 us (inside A: ignored), 2.76 us (260 ns after the first: burst B at full latency) and
 * 2.76 us + d + 1 ns, d being the time from A's strobe to A's last ph2 rise (in B's drain:
@@ -13,8 +13,8 @@ hawburstclock burst_close: strobes 260 ns apart, one inside a burst, one in the 
 
 .control
 set tcorner = $temp
-* ---- Trim: tester mode at 1.2 V and 27 C, no strobe (the code is left held).
-.include benches/trim_tester_mode.inc
+* ---- Trim code, left on the code sources
+.include benches/trim_code.inc
 * ---- The close strobes at the corner; the fourth is parked at 20 us (past the record) until
 * the pause. A's last ph2 pulse rises before B's strobe at every corner (the specification's
 * 260 ns strobe interval holds a whole burst and its drain).

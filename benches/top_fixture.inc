@@ -141,6 +141,11 @@ xbc3 code3 c3_s vddio 0 sg13g2_buf_1
 xbc2 code2 c2_s vddio 0 sg13g2_buf_1
 xbc1 code1 c1_s vddio 0 sg13g2_buf_1
 xbc0 code0 c0_s vddio 0 sg13g2_buf_1
+* The code found on the core by benches/whole_circuit.py, which sets this line; at -1 the deck
+* searches it on the whole circuit in tester mode (benches/trim_code.inc).
+.param trim_code=-1
+vtrimcode trimcode_n 0 dc {trim_code}
+rtrimcode trimcode_n 0 1meg
 
 * ---- The IP: each phase on 250 fF of MIM (12.9 um square, 1.5 fF/um2), rclk into the tester
 * logic's input (a kit buffer).
