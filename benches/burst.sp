@@ -24,6 +24,7 @@ alterparam ts2 = 3.5u
 reset
 option temp = $tcorner
 .include benches/hold_code.inc
+option reltol=3e-4
 tran 100p 4.5u 0 1n uic
 let iavg = 1
 meas tran iavg avg i(vsup) from=2.5u to=3.5u

@@ -28,6 +28,7 @@ alterparam tlow = 40n
 reset
 option temp = $tcorner
 .include benches/hold_code.inc
+option reltol=3e-4
 stop when time > 2.758u
 tran 100p 3.35u 0 1n uic
 delete all

@@ -4,13 +4,17 @@
 
 * The whole circuit is about 800 transistors and idles most of a strobe period, so its
 * transients let the step grow to 1 ns where nothing moves (tran ... 0 1n). The integration is
-* the configuration's (gear, reltol 1e-4); this fixture has no .options line, since a deck's
-* own line would override the configuration's. The trapezoidal rule with trtol 1 at reltol
-* 1e-3, which it once set, ran at the three CI corners only: at three of four crossings tried
-* ngspice stopped with 'timestep too small' on vdd after a strobe edge (design review R15).
-* With gear the burst ran through at five of six crossings (doc/crossings.md); at ss_cold a
-* stop remains open where the test latch's rest timer flips (the strobe's corners below mend
-* the other, at a strobe's fall).
+* the configuration's gear; this fixture has no .options line, since a deck's own line would
+* override the configuration's. Each bench sets reltol 3e-4 (`option` in its control block) for
+* its transient from power-up, after any trim search. The burst deck cut to one strobe at code
+* 16 (typical, core extracted) took 185 s of CPU against 300 s at 1e-4, its width ratios within
+* 0.007, duty within 0.06 points, gap within 6 ps and latency within 1 ps; at 1e-3 (147 s) the
+* width ratios moved by 0.024, and chgtol 1e-13 at 1e-4 (173 s) moved them by 0.014. The
+* trapezoidal rule with trtol 1 at reltol 1e-3, which it once set, ran at the three CI corners
+* only: at three of four crossings tried ngspice stopped with 'timestep too small' on vdd after
+* a strobe edge (design review R15). With gear the burst ran through at five of six crossings
+* (doc/crossings.md); at ss_cold a stop remains open where the test latch's rest timer flips
+* (the strobe's corners below mend the other, at a strobe's fall).
 
 * ---- Supply: the corner's {vdd} through 1.4 ohm of the kit's metal wiring resistance
 * (Rparasitic, which follows the corner), standing for the chip's supply grid. A 1.4 ohm rsil

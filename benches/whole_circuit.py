@@ -13,6 +13,7 @@ Each log is printed whole, so that signoff reads the figures and any ngspice err
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -120,11 +121,14 @@ def simulate(text, folder, name):
     """Run a deck with ngspice in folder; the log's text. Fails on an ngspice error or exit code."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
     deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                               stderr=subprocess.STDOUT, check=False)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = log.read_text()
     print(output)
+    print(f"* {deck.name}: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s of CPU")
     if found := errors(output):
         raise BenchError(f"ngspice failed in {log}: {found[0]}")
     if done.returncode:
