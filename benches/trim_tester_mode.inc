@@ -1,5 +1,6 @@
-* trim_tester_mode.inc: .control lines shared by the whole-circuit benches that trim first
-* (burst, burst_close): the ring free in tester mode at 1.2 V and 27 C, no strobe;
+* trim_tester_mode.inc: .control lines for a whole-circuit bench run plainly (burst and
+* burst_close through benches/trim_code.inc, as the mismatch sweep runs them): the ring free
+* in tester mode at 1.2 V and 27 C, no strobe;
 * benches/trim_search.inc picks the code nearest 160 MHz on ph1 and leaves it on the code
 * sources. Each transient starts from power-up as the corner part does (benches/power_up.inc):
 * both supplies ramp from 0 V to 1.2 V in 1 us, init is held to 2 us, every node starts at zero
