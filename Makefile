@@ -53,8 +53,8 @@ layout-png: build/layout/hbc_core.gds
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# The main job: a burst at the typical corner (trimmed in tester mode, three strobes 1 us apart),
-# its figures, and a plot of strobe, ph1 and ph2 in build/burst_typical.png.
+# The main job: a burst at the typical corner (the code found on the core at 1.2 V and 27 C, two
+# strobes 1 us apart), its figures, and a plot of strobe, ph1 and ph2 in build/burst_typical.png.
 burst: setup netlists
 	@mkdir -p build
 	signoff sim signoff/hawburstclock.toml burst --corner typical --out build/burst; status=$$?; \

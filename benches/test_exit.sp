@@ -30,7 +30,7 @@ rpar half_n 0 1meg
 .control
 .include benches/power_up.inc
 setplot const
-let hv = @vpar[dc]
+let hv = floor(@vpar[dc] + 0.5)
 if hv <> 1 & hv <> 2
   echo Error: half is neither 1 nor 2
   quit

@@ -12,9 +12,10 @@
 * width ratios moved by 0.024, and chgtol 1e-13 at 1e-4 (173 s) moved them by 0.014. The
 * trapezoidal rule with trtol 1 at reltol 1e-3, which it once set, ran at the three CI corners
 * only: at three of four crossings tried ngspice stopped with 'timestep too small' on vdd after
-* a strobe edge (design review R15). With gear the burst ran through at five of six crossings
-* (doc/crossings.md); at ss_cold a stop remains open where the test latch's rest timer flips
-* (the strobe's corners below mend the other, at a strobe's fall).
+* a strobe edge (design review R15). The later stop where the test latch's rest timer flips came
+* from 0.5 fF nodes switching within one step, mended by the R18 wire loads and a MIM timer
+* capacitor (R17). The strobe needs no padded corners since those loads; the earlier stop at its
+* fall did not recur, and which change cured it is not shown (doc/failures.md).
 
 * ---- Supply: the corner's {vdd} through 1.4 ohm of the kit's metal wiring resistance
 * (Rparasitic, which follows the corner), standing for the chip's supply grid. A 1.4 ohm rsil

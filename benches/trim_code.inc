@@ -3,12 +3,14 @@
 * The code given by benches/whole_circuit.py (vtrimcode, from the core's search at 1.2 V and
 * 27 C) is held; at -1, a plain run of the deck searches it in tester mode on the whole circuit.
 setplot const
-let trim_given = @vtrimcode[dc]
-if trim_given < 0
+* the source's dc can read a whole number plus 1e-15 (6 read so), so it is rounded before use
+let trim_raw = @vtrimcode[dc]
+let trim_given = floor(trim_raw + 0.5)
+if trim_raw < 0
 .include benches/trim_tester_mode.inc
 else
-  if trim_given > 31 | trim_given <> floor(trim_given)
-    echo Error: the given trim code $&trim_given is not one of 0 to 31
+  if trim_given > 31 | abs(trim_raw - trim_given) > 1e-6
+    echo Error: the given trim code $&trim_raw is not one of 0 to 31
     quit
   end
   let trim_code = trim_given

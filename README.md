@@ -22,7 +22,8 @@ or DLL. Each phase drives 250 fF.
 - **hbc_trigger**: input stage near VDD/2, an armed set-reset latch (armed while the strobe is
   high and the IP idle), a start latch that the strobe's fall sets and run clears.
 - **hbc_ctrl**: run = q0 | q15; en = NAND3(start_n, run_n, test_n), test through a latch open
-  only at rest or in the ph2 window.
+  only at rest or in the ph2 window; the rest term is an RC timer (rhigh into MIM) on a and b
+  both high.
 - **hbc_bias**: weak-inversion beta-multiplier on kit rsil (I = n VT ln K / R), with start-up.
 - **hbc_dac**: 5-bit binary NMOS trim units, base current and a VDD-proportional share, the
   ring's vbn and vbp.
@@ -34,10 +35,11 @@ or DLL. Each phase drives 250 fF.
 - **hbc_rclk**: rclk = q0 & test, the tester's clock (ring / 32).
 
 Leaf cells are xschem schematics (`xschem/`); the levels above them (`spice/hbc_counter.spice`,
-`spice/hbc_core.spice`, `spice/hawburstclock.spice`) are hand-written SPICE. Benches are plain
-ngspice decks in `benches/`. `doc/` holds the review table (`doc/review.md`), the design
-failures met (`doc/failures.md`), the runs at the crossings and under mismatch
-(`doc/crossings.md`) and the second review's cases (`doc/design_review.rst`).
+`spice/hbc_core.spice`, `spice/hawburstclock.spice`) are hand-written SPICE. Each schematic net
+carries an estimated wire load of the kit's cap_cpara, by classes taken from the drawn core's
+extraction (written in each cell). Benches are ngspice decks in `benches/`. `doc/` holds the
+review table (`doc/design_review.rst`), the design failures met and the sign-off's cost
+(`doc/failures.md`), and the runs at the crossings and under mismatch (`doc/crossings.md`).
 
 ## Results
 
@@ -101,14 +103,17 @@ it; the bias pair (1:8) as 18 equal units interdigitated with end dummies, its r
 25 strips with a dummy strip at each end, the DAC's rppd as 20 strips; the seven ring stages in
 equal slots of one row pair, every tap buffer alike in its slot; nbias on the track next to
 each DAC row with a VSS track beside it as a shield; substrate ties along every device run.
+The nets that reach only gates inside the core (code0 to code4, en, start) carry the kit's
+dpantenna diode: one on each code track where it enters its DAC row, one each on en and start.
 Every configuration lists hbc_core in place of its three leaves and simulates it from Magic's
 extraction (`parasitics = "c"`); `signoff/core.toml` (kind analog) judges it alone: DRC in the
-kit's KLayout deck, LVS by Magic and netgen, and the trim row on the extracted core.
+kit's KLayout deck, LVS by Magic and netgen, the trim row on the extracted core, and the kit's
+antenna deck (`layout/antenna.py`, KLayout on one thread), whose violations are a project row.
 `doc/hbc_core_layout.png` is made by `make layout-png` (`layout/plot_layout.py`, KLayout).
 
 ![hbc_core layout](doc/hbc_core_layout.png)
 
-The drawn core is larger than it needs to be (about 132,000 um2 of bounding box, mostly
+The drawn core is larger than it needs to be (about 144,000 um2 of bounding box, mostly
 empty: 100 um resistor strips and 20 um long units in rows); a folded floorplan is open.
 
 ## The two commands
@@ -121,23 +126,27 @@ verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure i
 ```
 make burst    # sets up (pip packages, xschem netlists) and runs the main job: a burst at the
               # typical corner, its figures, and build/burst_typical.png (strobe, ph1, ph2)
-make test     # the project's tests (measurement code and trim search on known answers)
+make test     # the project's tests (measurement code, trim search, antenna report reading)
 ```
 
 CI (`.ci/run`) installs what it uses, builds the netlists and the core's layout, runs
-`make test`, runs `signoff run` on each configuration in `signoff/` (`hawburstclock.toml`,
-which includes the locked `hawburstclock.limits.toml`; `crossings.toml`, the trim and the rest
-timer at the process crossings; `core.toml`, the drawn core alone), and prints
-`signoff/pending` and its own wall time.
+`make test`, and runs `signoff run` on each configuration in `signoff/` at once:
+`whole_circuit.toml` (the project's close-strobe and tester-exit rows, whose long runs start
+first), `hawburstclock.toml` (which includes the locked `hawburstclock.limits.toml`),
+`core.toml` (the drawn core alone) and `crossings.toml` (the trim and the rest timer at the
+process crossings). It prints `signoff/pending`, the CPU-minutes of the whole run and of each
+configuration, the longest ngspice run's CPU time (sampled every 10 s), and its wall time.
 
 Outside CI: `make crossings` runs the trim, startup, test_exit and burst benches at six
-crossings of process, supply, temperature and passives (`sweeps/crossings.toml`), and
+crossings of process, supply, temperature and passives (`sweeps/crossings.toml`) and the
+bad-strobe bench (a runt, a bouncing fall and a slow ramp, one burst each) at the three corners
+(`sweeps/bad_strobe.toml`), and
 `make mismatch` the burst on 8 fixed-seed samples at slow_cold (`sweeps/mismatch.toml`); their
 record at a9d79d8 with the core extracted, failures too, is in `doc/crossings.md`.
 
 ## Verification
 
-- Rows: `signoff run` on the three configurations, from the figures that the benches print
+- Rows: `signoff run` on the four configurations, from the figures that the benches print
   (schematic leaf cells with estimated wire loads, the core extracted). The measurement code
   (`benches/burst_measure.py`, the trim search) has its own tests in `tests/` (`make test`).
 - Layout: `signoff run signoff/core.toml` runs the kit's KLayout DRC deck on hbc_core (zero
@@ -145,10 +154,12 @@ record at a9d79d8 with the core extracted, failures too, is in `doc/crossings.md
   latch-up tie rule and wide-line spacing rules are in that deck, and its log shows them run:
   in the CI run of 4152bbb (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
   rule LU.b") and back.log lines 354 to 379 (M1.e, M2.e, M3.e, M4.e, M5.e) and 415 to 428
-  (TM1.a, TM1.b, TM2.a, TM2.b, TM2.bR). The project keeps no second DRC script.
+  (TM1.a, TM1.b, TM2.a, TM2.b, TM2.bR). The project keeps no second DRC script. signoff checks
+  no antennas: the kit's antenna deck runs on hbc_core as the core configuration's antenna
+  bench (row core_antenna, at most 0).
 - Planted faults, each a patch applied to a copy: `bias_resistor_half` (a bias resistor sized
   with half its squares, caught by trim_margin_low) and `dac_dump_switch_code` (a layout slip:
   the DAC's dump switches on the code lines, caught by LVS of hbc_core).
 - Not verified here: the model, the tester logic and its flow (not built), the period jitter
-  (an estimate from .noise), test_exit at one crossing (ss with res and cap bcs: ngspice stopped,
-  doc/crossings.md), and antenna rules.
+  (an estimate from .noise), and the whole `make crossings` and `make mismatch` with the
+  circuit of this release (doc/crossings.md says which runs were made).

@@ -162,6 +162,20 @@ minutes"); the five samples that ran met every row.
 Latency 1.263 to 1.339 ns over the eight samples (1.297 ns nominal in CI): within the 1.5 ns
 limit and within 1.35 ns. The widest first or last pulse is 1.062 of the median (sample 6).
 
+## Runs since the record (issue 12)
+
+These are single runs by `signoff sim` of the sweeps' own benches, not the whole make targets,
+each on the branch named (core extracted, other cells schematic). The circuit changed after the
+record: the small cells' wire loads (R18), the rest timer (R17) and the unpadded strobe (R21).
+
+| run | circuit and bench | result |
+|---|---|---|
+| `signoff sim sweeps/crossings.toml test_exit --corner ss_res_bcs` | 4e25145: R17 timer, R18 loads, the former test_exit bench | both halves ran through: 32, 32, 64 pulses a phase in each, widths 0.994 to 1.002, after the stops 1.8e-6 of the supply at most (the stop of the record is gone) |
+| `signoff sim sweeps/crossings.toml test_exit --corner ss_res_bcs` (both halves) | 9577e78: circuit of the record, test_exit folded into one transient at reltol 3e-4 | ran through: 64, 32, 32 pulses in each half, widths 0.993 to 1.009 |
+| `signoff run signoff/crossings.toml` | 4e25145 | rest_timer_margin 2.81 (ss_res_bcs), 3.48 (ff_res_wcs), 3.37 (ff_cold_high), 4.02 (ff_cold_high with wcs passives); trim window 0.69 and 0.76% |
+| `signoff sim sweeps/bad_strobe.toml bad_strobe --corner typical,slow_cold,fast_hot` | 4e25145: runt, bouncing fall, slow ramp (15 ns), one run each | every shape gave one whole burst at every corner: 32 edges a phase, widths 0.977 to 1.050, after the stop 9.4e-6 of the supply at most, no stop |
+| burst and burst_close at ff_cold_high | 7cada08: circuit of the record, the benches trimmed on the core | ran through, latency 0.430 ns, gap 1447 ps |
+
 ## Earlier runs
 
 - **705cc3c** (before ring stage 0's NAND stack was widened), the same two commands, stopped when

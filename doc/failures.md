@@ -380,3 +380,54 @@ estimated wire loads; no layout exists yet.
   deck with its netlist edited) gave 1.77 there, the timer 6.11 ns at ss_cold and 8.85 ns at
   ss_hot_low; the test latch's other benches (test_exit) not yet run with it. Pending
   rest_timer-ff_cold_high.
+
+- **CI time, third round (issue 12).** The clean-clone CI of c8b138f took 73 min 16 s on 8 cores
+  and about 455 CPU-minutes (each ngspice run's CPU sampled, design review R19). Changes, each
+  measured on one bench (core extracted):
+  1. trim_steps: one period of a from the enable's edge (its first fall to its second) in place of
+     two periods from the second rise, a 35 ps largest step in place of 50 ps, each transient
+     ending at its window (`option autostop`), the code-0 pre-run gone; every code still from
+     its own operating point. 183 to 52 CPU-s at typical. The step ratios moved by up to 0.015
+     (typical), 0.018 (slow_cold), 0.032 (fast_hot) and 0.008 (three samples at slow_cold)
+     against the former deck, which was itself 0.018 to 0.027 off a run at a 25 ps step
+     (reltol 1e-3, two periods); the new deck is within 0.010 / 0.008 / 0.015 of it. At a 12.5
+     ps step the first period agrees with the later ones within 0.005, so the window is not
+     short of settling. Tried: a 100 ps step with gear (0.05 off), trap at 100 ps (0.08) and
+     50 ps (0.011), looser vntol and abstol. The operating point is now about a fifth of a run.
+  2. trim and drift: the enable at 0.2 ns, transients ending at their window, reltol 1e-3 (as
+     drift's search already had): trim 159 to 64 CPU-s (codes unchanged at the three corners and
+     two crossings, frequencies within 0.1%, margins within 0.16 points), drift 72 to 56 (the
+     same figure to the last digit), jitter 35 to 24.
+  3. burst and burst_close find the code on the core (`benches/trim_core.sp`, the circuit and
+     search of the trim bench, from operating points) and run the whole circuit at it
+     (`benches/whole_circuit.py`, a command bench), in place of a tester-mode search on the whole
+     circuit from power-up. The same code at typical (11), slow_cold (21), fast_hot (6),
+     ss_res_bcs (9), ff_res_wcs (17) and ff_cold_high (12) as the former search.
+  4. reltol 3e-4 for the whole-circuit transient from power-up (the core search at the trim
+     bench's own settings): the burst deck cut to one strobe at typical took 185 CPU-s against
+     300 at 1e-4, width ratios within 0.007, duty within 0.06 points, gap within 6 ps, latency
+     within 1 ps. reltol 1e-3 (147 s) moved the width ratios by 0.024, chgtol 1e-13 (173 s) by
+     0.014: not taken. burst, burst_close and test_exit ran through at slow_cold, ss_res_bcs and
+     ff_cold_high with it.
+  5. test_exit: its first transient is folded into the main one, which starts with its late exit
+     and pauses just after the 32nd rise of a to read the period and d32 (predicted within 4 ps
+     at typical).
+  6. CI starts the project's whole-circuit rows first, in their own configuration
+     (signoff/whole_circuit.toml), beside the locked rows' configuration.
+  Per run at typical, before and after (CPU-minutes): burst 16.2 to 8.3, burst_close 20.0 to
+  11.2, test_exit halves 20.1 and 20.0 to 11.3 and 11.0; at slow_cold 7.9, 11.4, 11.2 and 12.3,
+  at ff_cold_high burst_close 11.9 and test_exit half 1 13.2. Figures at typical, before to
+  after: every edge count, pulse count and code the same; widths within 0.01, duty within 0.1
+  points, latency and its parts within 1 ps, gap within 15 ps, iavg 66.82 to 66.63 uA.
+  Failures met on the way:
+  - test_exit stopped ('timestep too small' on vdd) just before an entry's rise: ngspice takes no
+    breakpoint at a PWL corner set by `alter` during a pause, so 1 ns idle steps jumped over the
+    100 ps edge. Fix: a `stop when time > t` at each new corner.
+  - `option reltol` given at a pause has no effect: options are read when `tran` starts.
+  - ngspice's snsave and snload crash with the kit's OSDI models (a ring of five kit inverters),
+    so a run cannot start from a saved state near the counter's hold cycle.
+  - A signoff command bench takes no `post`: the measurement is chained inside the command.
+  - The core search's code read back through a `.param` as 6 + 1e-15 and failed an exact
+    compare at fast_hot: the deck rounds it.
+  Left: a test_exit start near the hold cycle from initial conditions written by one run (not
+  tried; snsave crashes), which would take test_exit from about 70 to about 30 CPU-minutes.
