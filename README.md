@@ -45,45 +45,45 @@ review table (`doc/design_review.rst`), the design failures met and the sign-off
 
 Figures with the core (bias, DAC, ring) **extracted** from its layout (Magic, wiring
 capacitance) and the other cells from their schematics (xschem netlists with estimated wire
-loads), all from one run: `.ci/run` on a clean clone of commit 4152bbb with an empty HOME,
-unless a cell says otherwise. CI's `signoff run` writes the full table in
-`build/signoff/hawburstclock/spec/table.md`. Each cell is the least to the greatest value
-printed at that corner.
+loads), all from one run: `.ci/run` on a clean clone of commit b11fe17 with an empty HOME,
+unless a cell says otherwise. CI's `signoff run` writes the full tables in
+`build/signoff/NAME/spec/table.md`. Each cell is the least to the greatest value printed at that
+corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | burst_typical, burst_edges: rising edges a phase a strobe | 32 | 32 | 32 | 32 | met |
-| burst_full_width | 0.9 to 1.1 | 0.983 to 1.051 | 0.992 to 1.054 | 0.985 to 1.007 | met |
-| burst_after_stop | at most 0.1 | 8.9e-7 | 6.7e-7 | 7.0e-6 | met |
-| burst_latency (ns) | at most 1.5 | 0.683 to 0.684 | 1.296 to 1.297 | 0.437 | met, with the 10% margin (1.35 ns) |
-| latency parts (ns): start_n, en, a, ph1; strobe fall 10 to 90% | printed | 0.119, 0.165, 0.446, 0.684; 1.62 | 0.365, 0.436, 0.898, 1.297; 2.20 | 0.043, 0.074, 0.275, 0.437; 1.33 | printed only |
-| phase1_duty (%) | 20 to 34 | 25.9 to 27.1 | 26.6 to 27.6 | 25.4 to 25.6 | met |
-| phase_gap (ps) | at least 50 | 1418 | 1465 | 1454 | met |
-| supply_current (uA, typical only) | at most 150 | 66.8 | | | met |
-| trim_window (%) | at most 2 | 0.84 | 0.50 | 0.15 | met |
-| trim_margin_low (%) | at least 5 | 22.4 | 31.4 | 15.0 | met |
-| trim_margin_high (%) | at least 5 | 34.2 | 14.0 | 56.1 | met |
-| drift (%), worst of 6 points | at most 20 | 11.18 | 13.75 | 6.43 | met |
-| trim_step | 0.4 to 2 | 0.89 to 1.12 | 0.88 to 1.12 | 0.91 to 1.06 | met |
-| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.79 to 1.24 | 0.73 to 1.31 | 0.84 to 1.21 | met |
-| bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.23 / 0 | 1.32 / 0 | 1.13 / 0 | met |
+| burst_full_width | 0.9 to 1.1 | 0.988 to 1.050 | 0.991 to 1.049 | 0.974 to 1.007 | met |
+| burst_after_stop | at most 0.1 | 1.7e-6 | 3.4e-6 | 1.1e-5 | met |
+| burst_latency (ns) | at most 1.5 | 0.720 to 0.721 | 1.398 | 0.448 | met; the 10% margin (1.35 ns) missed at slow_cold (pending latency-margin) |
+| latency parts (ns): start_n, en, a, ph1; strobe fall 10 to 90% | printed | 0.127, 0.171, 0.514, 0.721; 1.67 | 0.382, 0.455, 1.016, 1.398; 2.27 | 0.046, 0.075, 0.320, 0.448; 1.38 | printed only |
+| phase1_duty (%) | 20 to 34 | 28.9 to 30.1 | 30.4 to 32.0 | 27.6 to 28.0 | met |
+| phase_gap (ps) | at least 50 | 1074 | 835 to 839 | 1243 to 1244 | met |
+| supply_current (uA, typical only) | at most 150 | 74.3 | | | met |
+| trim_window (%) | at most 2 | 0.70 | 0.52 | 0.21 | met |
+| trim_margin_low (%) | at least 5 | 22.4 | 31.3 | 15.1 | met |
+| trim_margin_high (%) | at least 5 | 34.7 | 14.6 | 56.3 | met |
+| drift (%), worst of 6 points | at most 20 | 11.13 | 13.74 | 6.36 | met |
+| trim_step | 0.4 to 2 | 0.90 to 1.11 | 0.89 to 1.12 | 0.94 to 1.05 | met |
+| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.81 to 1.24 | 0.76 to 1.32 | 0.84 to 1.18 | met |
+| bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.24 / 0 | 1.32 / 0 | 1.13 / 0 | met |
 | bias_started (uA) | at least 1 | 3.44 | 2.75 | 4.30 | met |
-| bias_final_match (%) (project row) | at most 2 | 1.1e-6 | 3.2e-6 | 1.0e-6 | met |
+| bias_final_match (%) (project row) | at most 2 | 1.0e-6 | 3.3e-6 | 6.3e-7 | met |
 | burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
-| burst_close_latency (ns) (project row) | at most 1.5 | 0.683 to 0.684 | 1.294 to 1.297 | 0.437 | met, with the 10% margin |
-| burst_close_full_width (project row) | 0.9 to 1.1 | 0.983 to 1.052 | 0.989 to 1.054 | 0.985 to 1.008 | met |
-| test_exit_whole_bursts (project row), six exits around the hold cycle, two runs of three | 0 | 0 (32, 32, 64 pulses a phase in each half) | 0 (the same) | 0 (the same) | met |
-| test_exit_full_width (project row) | 0.9 to 1.1 | 0.993 to 1.002 | 0.991 to 1.003 | 0.987 to 1.002 | met |
-| test_exit_after_stop (project row) | at most 0.1 | 2.2e-6 | 1.4e-6 | 8.4e-6 | met |
-| rest_timer_margin (project row, R13): timer / longest a-and-b overlap at code 0 | at least 1.5 | 1.99 (3.97 / 2.00 ns) | 1.81 (4.49 / 2.48 ns) | 2.13 (3.98 / 1.87 ns) | met |
-| crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.85 / 16.4 / 37.5; ff, res wcs: 0.77 / 33.5 / 24.4 | | | met (SIGNOFF PASS) |
-| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs: 2.49; ff, res wcs: 1.56 | | | met |
-| make crossings (outside CI, a9d79d8): rest_timer_margin at six crossings; test_exit | at least 1.5; 0 | 1.25 at ff, 1.32 V, -40 C, 1.56 to 3.01 at the others; test_exit stopped (ngspice) at ss with res and cap bcs (a probe with a 0.25 ns largest step ran it through, every row met), met at the other five | | | missed at ff_cold_high; test_exit open at ss_res_bcs (pending; doc/crossings.md) |
-| core.toml: core_trim_window (%), DRC, LVS | 2; 0 errors; match | 0.83 | 0.50 | 0.15 | met; DRC 0, LVS match, layout fault caught (SIGNOFF PASS) |
-| low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.58 ns, printed only) | | | met (stretch) |
-| period_jitter (stretch, ps) | at most 10 | 14.8 (estimate from .noise: bias 12.8, stages 7.4; `signoff sim` at d8cd654: the CI run's bench ran no .noise under KLU, doc/failures.md) | | | missed (stretch) |
+| burst_close_latency (ns) (project row) | at most 1.5 | 0.719 to 0.721 | 1.396 to 1.398 | 0.448 | met (the strobe in the drain, late as designed: 1.06 / 1.40 / 1.15 ns, printed) |
+| burst_close_full_width (project row) | 0.9 to 1.1 | 0.987 to 1.050 | 0.988 to 1.050 | 0.974 to 1.008 | met |
+| test_exit_whole_bursts (project row), six exits around the hold cycle, two runs of three | 0 | 0 (64, 32, 32 pulses a phase in each half) | 0 (the same) | 0 (the same) | met |
+| test_exit_full_width (project row) | 0.9 to 1.1 | 0.990 to 1.004 | 0.992 to 1.003 | 0.989 to 1.004 | met |
+| test_exit_after_stop (project row) | at most 0.1 | 2.9e-6 | 3.4e-6 | 9.9e-6 | met |
+| rest_timer_margin (project row): timer over the longest a-and-b overlap at code 0 | at least 1.5 | 3.26 | 4.87 | 1.98 | met |
+| crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.63 / 16.2 / 38.1; ff, res wcs: 0.83 / 33.6 / 24.4 | | | met (SIGNOFF PASS) |
+| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs 2.80; ff, res wcs 3.48; ff, 1.32 V, -40 C 3.36; the same with wcs passives 4.01 | | | met |
+| core.toml: core_trim_window (%), DRC, LVS, core_antenna | 2; 0 errors; match; 0 | 0.70 | 0.51 | 0.21 | met; DRC 0, LVS match, antenna 0, layout fault caught (SIGNOFF PASS) |
+| make mismatch (outside CI, b11fe17): burst at slow_cold, 8 samples | the burst rows | latency 1.376 to 1.413 ns, duty up to 33.8%, widths 0.989 to 1.061 | | | met (SIGNOFF PASS; doc/crossings.md) |
+| low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.67 ns, printed only) | | | met (stretch) |
+| period_jitter (stretch, ps) | at most 10 | 14.6 (estimate from .noise: bias and stages) | | | missed (stretch) |
 | model_*, tester_*, reset_unknowns, flow_* | | not built yet | | | pending |
-| CI wall time (aim, not a row) | 30 min | 101 min 45 s on 8 cores, with `make crossings` and `make mismatch` running on the same cores (doc/failures.md); 96 min 36 s alone at c281436 | | | missed, pending (ci-time) |
+| CI: CPU-minutes, wall time on 8 cores, longest ngspice run (budget, not a row) | 200; 30 min; 15 min | 270.0 CPU-minutes, 39 min 58 s, 14.4 CPU-minutes | | | CPU and wall time missed (pending ci-time); doc/failures.md |
 
 The main job's plot, `doc/burst_typical.png` (typical, core extracted, the burst bench of the CI
 run above, drawn by `benches/plot_burst.py`): the first burst, and its first cycles.
@@ -140,9 +140,10 @@ configuration, the longest ngspice run's CPU time (sampled every 10 s), and its 
 Outside CI: `make crossings` runs the trim, startup, test_exit and burst benches at six
 crossings of process, supply, temperature and passives (`sweeps/crossings.toml`) and the
 bad-strobe bench (a runt, a bouncing fall and a slow ramp, one burst each) at the three corners
-(`sweeps/bad_strobe.toml`), and
-`make mismatch` the burst on 8 fixed-seed samples at slow_cold (`sweeps/mismatch.toml`); their
-record at a9d79d8 with the core extracted, failures too, is in `doc/crossings.md`.
+(`sweeps/bad_strobe.toml`), and `make mismatch` the burst on 8 fixed-seed samples at slow_cold
+(`sweeps/mismatch.toml`). `doc/crossings.md` holds their records, failures too: `make crossings`
+whole at a9d79d8 (the circuit before the R17 and R18 repairs), its benches run one by one since,
+and `make mismatch` at b11fe17.
 
 ## Verification
 
@@ -152,7 +153,7 @@ record at a9d79d8 with the core extracted, failures too, is in `doc/crossings.md
 - Layout: `signoff run signoff/core.toml` runs the kit's KLayout DRC deck on hbc_core (zero
   errors) and Magic extraction with netgen LVS against the joined schematic (match). The kit's
   latch-up tie rule and wide-line spacing rules are in that deck, and its log shows them run:
-  in the CI run of 4152bbb (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
+  in the CI run of b11fe17 (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
   rule LU.b") and back.log lines 354 to 379 (M1.e, M2.e, M3.e, M4.e, M5.e) and 415 to 428
   (TM1.a, TM1.b, TM2.a, TM2.b, TM2.bR). The project keeps no second DRC script. signoff checks
   no antennas: the kit's antenna deck runs on hbc_core as the core configuration's antenna

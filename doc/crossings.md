@@ -162,6 +162,29 @@ minutes"); the five samples that ran met every row.
 Latency 1.263 to 1.339 ns over the eight samples (1.297 ns nominal in CI): within the 1.5 ns
 limit and within 1.35 ns. The widest first or last pulse is 1.062 of the median (sample 6).
 
+## Mismatch at b11fe17 (R18)
+
+`make mismatch SWEEP_JOBS=4` on the circuit with the re-estimated wire loads (R18), the R17
+timer and the unpadded strobe (commit b11fe17; the run started on the same files before the
+commit was amended, so its commit file says 4b634a8-dirty). Each sample searches its own code in
+tester mode on the whole circuit, then bursts at slow_cold. SIGNOFF PASS, every row met.
+
+| sample | code | latency (ns) | width ratio | duty (%) |
+|---|---|---|---|---|
+| 1 | 19 | 1.410 | 0.991 to 1.050 | 29.7 to 31.5 |
+| 2 | 23 | 1.383 | 0.993 to 1.061 | 29.3 to 31.5 |
+| 3 | 17 | 1.376 | 0.993 to 1.039 | 30.4 to 32.1 |
+| 4 | 20 | 1.405 | 0.989 to 1.044 | 30.4 to 32.0 |
+| 5 | 19 | 1.394 | 0.991 to 1.049 | 30.0 to 31.8 |
+| 6 | 13 | 1.383 | 0.995 to 1.045 | 31.8 to 33.8 |
+| 7 | 29 | 1.413 | 0.990 to 1.044 | 30.4 to 31.7 |
+| 8 | 22 | 1.402 | 0.992 to 1.040 | 30.4 to 31.7 |
+
+The latency holds its 1.5 ns row in every sample and misses the 1.35 ns margin in all eight
+(pending latency-margin). The duty reaches 33.8% in sample 6, against a 34% limit: the driver
+skew of the R18 attempts took most of the duty's margin at slow_cold. The phase gap is 596 ps at
+least, after-stop 3.3e-6 of the supply at most.
+
 ## Runs since the record (issue 12)
 
 These are single runs by `signoff sim` of the sweeps' own benches, not the whole make targets,

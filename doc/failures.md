@@ -193,8 +193,10 @@ estimated wire loads; no layout exists yet.
   and p1a 6.4u, 1.368 (burst bench, signoff sim at 00d89fa). The 10u input stage tripped at up
   to 0.587 of VDD and stopped ngspice on the slow ramp at fast_hot, so the input is 8u/2.4u:
   1.396 ns (burst bench at slow_cold, 4e25145; start_n 0.387, en 0.458, a 1.009 ns), inside the
-  1.5 ns row and short of the 1.35 ns margin. The duty at slow_cold rose to 30.4 to 31.9%
-  (limit 34) with the driver skew.
+  1.5 ns row and short of the 1.35 ns margin; `make mismatch` at b11fe17 gave 1.376 to 1.413 ns
+  over its eight samples. The duty at slow_cold rose to 30.4 to 31.9% (limit 34) with the
+  driver skew, and to 33.8% in one mismatch sample (open: a variant that restores ph1's fall path
+  read 29.2% on the one-strobe deck against 30.6%, at 17 ps more latency).
 - **Slow strobe ramp stopped ngspice at fast_hot.** Cause: with the input stage at 10u/1.6u or
   8u/1.6u (trip up to 0.587 of VDD) ngspice stopped at 3.394 us on vdd as the input's output
   began to rise on the 15 ns ramp. Fix: 8u/2.4u (trip 0.51 to 0.54 of VDD).
@@ -431,3 +433,29 @@ estimated wire loads; no layout exists yet.
     compare at fast_hot: the deck rounds it.
   Left: a test_exit start near the hold cycle from initial conditions written by one run (not
   tried; snsave crashes), which would take test_exit from about 70 to about 30 CPU-minutes.
+
+- **CPU by bench (issue 12, open: ci-time).** "Before" is the clean-clone CI of c8b138f (each
+  ngspice run's CPU sampled, design review R19); "after" the clean-clone `.ci/run` of b11fe17,
+  each ngspice run's CPU sampled every 10 s (a run's CPU is its largest sample, so up to 10 s
+  low), with 21 workers of four configurations sharing 8 cores: the whole-circuit runs took
+  about 15% more CPU there than alone (test_exit halves 14.1 to 14.5 against 11.0 to 12.3).
+
+  | bench | runs | CPU-min a run, before | after | CPU-min in all, before | after | figures against before |
+  |---|---|---|---|---|---|---|
+  | trim_steps | 63 | 2.3 (up to 3.0) | 0.97 (0.63 to 1.38) | about 147 | 61.2 | ratios within 0.032 (item 1) |
+  | test_exit | 6 | 19.4 | 14.3 (14.1 to 14.5) | 116 | 85.8 | pulses the same, widths within 0.01 |
+  | burst (three corners, 0.9 V) | 4 | 14.9 | 8.3 (6.4 to 9.1) | 59 | 33.3 | codes the same, widths within 0.01, latency within 1 ps |
+  | burst_close | 3 | 19.0 | 12.1 (11.7 to 12.4) | 57 | 36.1 | as burst |
+  | drift | 18 | about 1.2 | 1.02 | about 22 | 18.3 | the same to the last digit |
+  | trim (main, core, crossings) | 8 | about 3 | 1.17 | about 24 | 9.3 | codes the same, frequencies within 0.1% |
+  | bias_resistor_half (fault) | 3 | about 3.5 | | about 10 | 2.6 | caught |
+  | rest_timer (main, crossings) | 3 + 2, now 3 + 4 | 1.4 | 1.48 and 2.06 | about 7 | 12.6 | new timer (R17) |
+  | startup, jitter | 6, 1 | 0.1, 0.4 | 0.19, 0.37 | about 1 | 1.5 | the same |
+  | all ngspice runs | | | | about 440 | 261.0 | |
+
+  Whole `.ci/run`: 270.0 CPU-minutes (about 455 before), 39 min 58 s on 8 cores (73 min 16 s),
+  the longest ngspice run 14.4 CPU-minutes; by configuration whole_circuit 123.1 CPU-minutes in
+  32.3 minutes, hawburstclock 131.2 in 39.6, core 4.3, crossings 11.0. The run's last 8 minutes
+  were the 0.9 V burst alone: signoff starts it with its stretch row, near the end of the locked
+  rows. Still over the 200 CPU-minute budget and the 30-minute aim: test_exit (86) and
+  burst_close (36) are the largest parts, each whole burst in them still about 3 CPU-minutes.
