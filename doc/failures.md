@@ -93,8 +93,11 @@ estimated wire loads; no layout exists yet.
   with its antenna diodes fails gmin stepping at odd codes; source stepping then finds it (the
   same in the old and new trim_steps decks), and once, in core.toml's trim at slow_cold, ngspice
   fell back to its transient operating point (signoff notes it). The figures did not move
-  (trim error 0.5905% against 0.588%). srcsteps and gminsteps of 20 did not help. Open, harmless
-  to the figures so far.
+  (trim error 0.5905% against 0.588%). srcsteps and gminsteps of 20 did not help. In the
+  clean-clone CI of b11fe17 one of trim_steps' 2016 operating points (slow_cold, sample 17, code
+  1) failed source stepping too and came from ngspice's transient fallback, which signoff notes;
+  that sample's ratios were 0.80 to 1.19, its steps from code 0 to 2 1.12 and 1.19. Open: nodesets
+  on the bias nodes of the extracted netlist are the next thing to try.
 - **ngspice control language.** A vector made with `let` after an analysis is not found once the
   next analysis makes a new plot: the search state lives in the const plot. `$&vec[i]` does not
   expand: copy the element to a scalar first. After `noise` the current plot is the integral:
@@ -451,6 +454,8 @@ estimated wire loads; no layout exists yet.
   | bias_resistor_half (fault) | 3 | about 3.5 | | about 10 | 2.6 | caught |
   | rest_timer (main, crossings) | 3 + 2, now 3 + 4 | 1.4 | 1.48 and 2.06 | about 7 | 12.6 | new timer (R17) |
   | startup, jitter | 6, 1 | 0.1, 0.4 | 0.19, 0.37 | about 1 | 1.5 | the same |
+  | antenna (core.toml, KLayout) | 1 | | a few seconds (3 s at the review) | | | new (R16) |
+  | bad_strobe (outside CI, make crossings) | 9 | | about 4.8 (signoff sim at 4e25145) | | about 43 | new (R21) |
   | all ngspice runs | | | | about 440 | 261.0 | |
 
   Whole `.ci/run`: 270.0 CPU-minutes (about 455 before), 39 min 58 s on 8 cores (73 min 16 s),
