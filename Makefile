@@ -53,12 +53,12 @@ layout-png: build/layout/hbc_core.gds
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# The main job: a burst at the typical corner (the code found on the core at 1.2 V and 27 C, two
-# strobes 1 us apart), its figures, and a plot of strobe, ph1 and ph2 in build/burst_typical.png.
+# The main job: a burst at the typical corner, 1.2 V (the code found on the core at 1.2 V and
+# 27 C, one strobe), its figures, and a plot of strobe, ph1 and ph2 in build/burst_typical.png.
 burst: setup netlists
 	@mkdir -p build
-	signoff sim signoff/hawburstclock.toml burst --corner typical --out build/burst; status=$$?; \
-	$(PYTHON) benches/plot_burst.py build/burst/spec/burst/typical/burst.dat build/burst_typical.png \
+	signoff sim signoff/hawburstclock.toml burst --corner typical --at vdd=1.2 --at temp=27 -D burst_strobes=1 --out build/burst; status=$$?; \
+	$(PYTHON) benches/plot_burst.py build/burst/spec/burst/typical_temp_27_vdd_1.2/burst.dat build/burst_typical.png \
 	  --title "hawburstclock: burst at typical (tt, 1.2 V, 27 C), core extracted, other cells schematic" && \
 	echo "plot: build/burst_typical.png"; exit $$status
 

@@ -11,6 +11,10 @@ hawburstclock burst: the code of the core at 1.2 V and 27 C held, then two strob
 .include benches/top_fixture.inc
 * The latency's inner nets, for its parts (printed, gating nothing).
 .save v(xdut.start_n) v(xdut.en) v(xdut.a)
+* strobes: 2 for the rows; 1 for the main job (make burst), whose record ends 1 us after it
+.param strobes=2
+vpar_strobes strobes_n 0 dc {strobes}
+rpar_strobes strobes_n 0 1meg
 
 .control
 set tcorner = $temp
@@ -18,14 +22,24 @@ set tcorner = $temp
 .include benches/trim_code.inc
 * ---- Bursts at the corner from power-up, the code held.
 .include benches/power_up.inc
+setplot const
+let strobes = floor(@vpar_strobes[dc] + 0.5)
+if strobes <> 1 & strobes <> 2
+  echo Error: strobes is neither 1 nor 2
+  quit
+end
+let tstop = 2.5e-6 + strobes * 1e-6
 alterparam ttest_on = 1
 alterparam ts1 = 2.5u
 alterparam ts2 = 3.5u
+if strobes = 1
+  alterparam ts2 = 11
+end
 reset
 option temp = $tcorner
 .include benches/hold_code.inc
 option reltol=3e-4
-tran 100p 4.5u 0 1n uic
+tran 100p $&tstop 0 1n uic
 let iavg = 1
 meas tran iavg avg i(vsup) from=2.5u to=3.5u
 if iavg >= 0

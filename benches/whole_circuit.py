@@ -140,6 +140,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck", help="the whole-circuit bench, a plain ngspice deck")
     parser.add_argument("--trim", action="store_true", help="search the code on the core first and hold it")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="give a `.param NAME=...` line of the deck this value")
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
@@ -151,6 +152,11 @@ def main(argv=None):
             raise BenchError(f"{stdcells} not found")
         setting = {"header": needed["HEADER"], "netlist": needed["NETLIST"], "stdcells": stdcells}
         params = {}
+        for setting_text in args.set:
+            name, equals, value = setting_text.partition("=")
+            if not equals or not re.fullmatch(r"\w+", name) or not re.fullmatch(r"[\w.+-]+", value):
+                raise BenchError(f"--set {setting_text}: not NAME=VALUE")
+            params[name] = value
         if args.trim:
             trim = simulate(compose(root / "benches/trim_core.sp", root, **setting), needed["DIR"], "trim_core")
             params["trim_code"] = core_code(trim)

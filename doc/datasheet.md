@@ -1,0 +1,104 @@
+# hawburstclock datasheet
+
+hawburstclock is a triggered burst clock generator for the column-parallel bit-serial
+processors of an image-sensor readout chip, in IHP SG13G2 with sg13_lv devices. Each falling
+edge of the row strobe starts exactly 32 cycles of two non-overlapping phases at a trimmed
+160 MHz, after which the clock stops until the next strobe. The source is a seven-stage
+current-starved ring oscillator that a 16-cell Johnson counter stops on its 32nd cycle, so
+there is no PLL or DLL and nothing runs between bursts except the bias. A 5-bit code trims the
+ring current at 1.2 V and 27 C, and a test pin lets the ring run free so that a tester can
+measure it through a divided clock and choose the code.
+
+| Parameter | Value |
+|---|---|
+| Supply (VDD) | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Burst | 32 cycles a strobe, 160 MHz after trim |
+| Outputs | ph1 and ph2, two non-overlapping phases, 250 fF each |
+| Trim | 5-bit binary code, static |
+| Devices | sg13_lv MOS, kit rsil, rppd and rhigh resistors, MIM capacitors |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| strobe | input | Row strobe. A falling edge starts a burst when the IP is armed. |
+| init | input, active high | Clears the counter and both trigger latches. Required after power-up and after any supply dip. |
+| test | input, active high | Tester mode: the ring runs free and rclk carries the ring over 32. |
+| code4 to code0 | input | Trim code, code4 the most significant bit. Static during a burst. |
+| ph1 | output | Phase 1, high for 4 of the 14 stage delays of a period. |
+| ph2 | output | Phase 2, the same width half a period later. |
+| rclk | output | Ring over 32 (50% duty) while test is high, low otherwise. Drives the tester logic. |
+| VDD, VSS | supply | 1.08 to 1.32 V. |
+
+The SPICE view is `spice/hawburstclock.spice` (subcircuit `hawburstclock`, pins in the order of
+the table above: strobe init test code4 code3 code2 code1 code0 ph1 ph2 rclk VDD VSS), with the
+leaf netlists that `make netlists` writes in `build/xschem/`. The xschem symbol
+`xschem/hawburstclock.sym` places the IP in a chip schematic, and its netlist includes those
+files. The real-number model `model/hawburstclock.sv` has the same pins with code as a 5-bit
+bus.
+
+## Operation
+
+While strobe is high and no burst runs, the trigger arms. The strobe's fall then sets the start
+latch, which enables the ring through one NAND3 (en). The first ring stage falls without its
+current starving, so the first phase-1 pulse rises one stage delay and a driver after en.
+Phase 1 is decoded as `!a & b` from two ring taps four stages apart and phase 2 as `a & !b`, so
+each phase is high for 4 of the 14 stage delays of a period (28.6%) and the gaps between them
+are 3 stage delays, whatever the code. The counter clocks on the ring's tap a. After its first
+clock the run signal holds the ring and clears the start latch, and the 32nd clock returns the
+counter to its hold state, which stops the ring before another pulse can begin. The last phase-2
+pulse completes, and the ring drains to rest within 7 stage delays.
+
+A strobe that falls during a burst is ignored. One that falls while the ring drains starts a
+full burst up to 7 stage delays late, and a strobe held low or bouncing starts one burst only.
+Strobes at least 260 ns apart each start a burst at full latency.
+
+![a burst at typical and its first cycles](burst_typical.png)
+
+![latency and its parts](latency_parts.png)
+
+## Limits of use
+
+| Condition | Limit |
+|---|---|
+| init after power-up | Asserted until the supply is within range and the bias has settled (5 us after the supply ramp). Asserted during a burst, it stops the ring at once and may cut a pulse. |
+| Strobe interval | At least 260 ns from one falling edge to the next. Closer strobes are ignored or start late, and a burst is never cut. |
+| Strobe edge | The latency figures hold for the strobe that the benches use: a kit sg13g2_buf_1 driving 2 kohm of rppd into 200 fF of MIM, a fall of 1.4 to 2.3 ns from 90 to 10% at the pin. |
+| Trim code | Static during a burst. Set once for each part, from the tester flow below. |
+| Tester mode | test high for at least one ring period. No init is needed before or after it. On leaving tester mode the ring runs on to the counter's hold state, at most 31 cycles more. |
+| Loads | 250 fF on each phase, the tester logic's input on rclk. |
+
+## Trim and the tester flow
+
+The ring current is `I(code) = Ibase + code * Ilsb + Ivdd`, where Ibase comes from a
+weak-inversion beta-multiplier on kit rsil, Ilsb is about 3% of the code-0 current and Ivdd is
+a share of about 15% proportional to the supply. Each process corner must be trimmed once at
+1.2 V and 27 C:
+
+1. Set test high. The ring runs free and rclk toggles at the ring frequency over 32.
+2. For each candidate code, count rclk rising edges in a window of N reference cycles with the
+   tester logic `rtl/hbc_tester.sv`, and shift the count out. The ring frequency is
+   `32 * count * f_ref / N`.
+3. Keep the code whose frequency is nearest 160 MHz, and set test low.
+
+Because the frequency rises monotonically with the code, a binary search over five codes and a
+check of the neighbours takes seven windows.
+
+TESTER-LOGIC-TABLE
+
+## Characteristics
+
+TABLE-OF-ROWS
+
+![frequency against code](freq_code.png)
+
+![drift over supply and temperature](drift.png)
+
+## The drawn core
+
+The bias, trim DAC and ring (hbc_core) are drawn by `layout/hbc_core.tcl`, with the DAC units in
+one common-centroid array with dummies, the bias pair interdigitated and the seven ring stages
+in equal slots. The rest of the IP is schematic.
+
+![hbc_core layout](hbc_core_layout.png)
