@@ -5,6 +5,7 @@
 #   make layout-png doc/hbc_core_layout.png from the GDS (KLayout)
 #   make burst      the main job: a burst at the typical corner, with its plot
 #   make test       the project's own tests (measurement code, planted faults)
+#   make logic      the tester logic's benches in Icarus and its stock OpenROAD flow
 #   make signoff    signoff run on every configuration in signoff/
 #   make crossings  outside CI: each block's shortest bench at the crossings (sweeps/crossings.toml)
 #                   and the bad-strobe bench at three corners (sweeps/bad_strobe.toml)
@@ -15,7 +16,7 @@ SCH := $(wildcard xschem/*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists gds layout-png burst test signoff crossings mismatch clean
+.PHONY: all setup netlists gds layout-png burst test logic signoff crossings mismatch clean
 
 all: netlists
 
@@ -65,6 +66,11 @@ burst: setup netlists
 # The project's own tests: measurement code on signals with known answers.
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
+
+# The tester logic: its bench around the model, its reset test and its flow (a few minutes).
+logic:
+	@for bench in tester reset flow; do \
+	  signoff sim signoff/hawburstclock.toml $$bench --corner typical --out build/logic/$$bench || exit 1; done
 
 # signoff run on every configuration in signoff/ (the limits files are included by them).
 signoff: netlists
