@@ -9,13 +9,15 @@
 #   make crossings  outside CI: each block's shortest bench at the crossings (sweeps/crossings.toml)
 #                   and the bad-strobe bench at three corners (sweeps/bad_strobe.toml)
 #   make mismatch   outside CI: the burst on 8 fixed-seed mismatch samples at slow_cold
+#   make model-records  outside CI: the model bench with its drift grid at each corner, then the
+#                   model's frequency at every code and over supply and temperature (CSV)
 SHELL := /bin/bash
 PYTHON ?= python3
 SCH := $(wildcard xschem/*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists gds layout-png burst test signoff crossings mismatch clean
+.PHONY: all setup netlists gds layout-png burst test signoff crossings mismatch model-records clean
 
 all: netlists
 
@@ -83,6 +85,16 @@ crossings: netlists
 mismatch: netlists
 	@mkdir -p $(SWEEP_OUT) && echo "commit $$(git describe --always --dirty --abbrev=7)" | tee $(SWEEP_OUT)/mismatch.commit
 	signoff run sweeps/mismatch.toml -j $(SWEEP_JOBS) --out $(SWEEP_OUT)/mismatch
+
+# Outside CI (about 5 CPU-minutes): the model bench at each corner with the trim code also run over
+# the supply and temperature grid (MODEL_DRIFT=1), which fits the model's drift terms; then the
+# records in $(SWEEP_OUT)/model-records, from the model with those parameters.
+model-records: netlists
+	@mkdir -p $(SWEEP_OUT)/model-records
+	@for corner in typical slow_cold fast_hot; do \
+	  MODEL_DRIFT=1 signoff sim signoff/hawburstclock.toml model --corner $$corner --out $(SWEEP_OUT)/model-records/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/model_records.py $(SWEEP_OUT)/model-records --commit "$$(git describe --always --dirty --abbrev=7)"
 
 clean:
 	rm -rf build
