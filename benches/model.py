@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 """Fit the hawburstclock model to the core at the corner and compare the two (signoff command bench).
 
-benches/trim_core.sp finds the trim code on the extracted core at 1.2 V and 27 C; benches/model.sp
-then measures the core's ring current and frequency at codes 0, 31, 8, 16 and the trim code at
-the corner's supply and temperature.
-benches/model_fit.py fits the model from codes 0 and 31; model/model_tb.sv runs the model in
-Icarus with those parameters, and the figures are printed for signoff:
+benches/trim_core.sp finds the trim code on the extracted core at 1.2 V and 27 C, and
+benches/model.sp then measures the core's ring current and frequency at codes 0, 31, 8, 16 and
+the trim code at the corner's supply and temperature. benches/model_fit.py fits the model from
+codes 0 and 31, and model/model_tb.sv runs the model in Icarus with those parameters. Figures:
   error_pct  worst |model f / transistor f - 1| in % over the codes that the fit left out
   edges      the rising-edge count on either phase farthest from 32, over the model's bursts
 With --drift (or MODEL_DRIFT=1 in the environment, as make model-records sets it) the deck also
-measures the trim code over the supply and temperature grid, and the drift terms are fitted. The parameters go to model_parameters.json in
-$SIGNOFF_DIR.
+measures the trim code over the supply and temperature grid, and the drift terms are fitted.
+The parameters go to model_parameters.json in $SIGNOFF_DIR.
 """
 
 import argparse
@@ -74,7 +73,11 @@ def main(argv=None):
         trim_code = whole_circuit.core_code(trim)
         deck = whole_circuit.compose(root / "benches/model.sp", root, params={"model_trim": trim_code,
                                      "model_drift": int(drift)}, **setting)
-        points = model_fit.parse_points(whole_circuit.simulate(deck, needed["DIR"], "points"))
+        log = whole_circuit.simulate(deck, needed["DIR"], "points")
+        # whole_circuit.errors does not see the .control parser's own errors
+        if "PPerror" in log:
+            raise ModelError("ngspice could not parse a .control line of benches/model.sp (PPerror in points.log)")
+        points = model_fit.parse_points(log)
         params = model_fit.fit(points, vdd, temp)
         if drift:
             params = model_fit.fit_drift(points, params, trim_code)

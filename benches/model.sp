@@ -95,20 +95,20 @@ let n = n + 1
 if drift > 0
   compose grid_vdd values 1.08 1.2 1.32
   compose grid_temp values -40 27 85
-  let gv = 0
-  while gv < 3
-    let gt = 0
-    while gt < 3
-      if abs(grid_vdd[gv] - vcorner) > 1e-6 | abs(grid_temp[gt] - tc) > 1e-6
+  let row_vdd = 0
+  while row_vdd < 3
+    let row_temp = 0
+    while row_temp < 3
+      if abs(grid_vdd[row_vdd] - vcorner) > 1e-6 | abs(grid_temp[row_temp] - tc) > 1e-6
         let point_code[n] = trim_code
-        let point_vdd[n] = grid_vdd[gv]
-        let point_temp[n] = grid_temp[gt]
+        let point_vdd[n] = grid_vdd[row_vdd]
+        let point_temp[n] = grid_temp[row_temp]
         let point_tran[n] = 1
         let n = n + 1
       end
-      let gt = gt + 1
+      let row_temp = row_temp + 1
     end
-    let gv = gv + 1
+    let row_vdd = row_vdd + 1
   end
 end
 let points = n

@@ -1,12 +1,14 @@
 `timescale 1ns / 1fs
 
 // Simulation model: real-valued delays, waits and disables, so it is not synthesisable.
+// The defaults are the typical corner's fit, with the charge that gives its trim code (11,
+// 158.9 MHz) when TFIXED_NS is 0, so that f = I / (14 QSTAGE_FC) holds at the defaults.
 module hawburstclock #(
-    parameter real IBASE_UA = 5.9,
-    parameter real ILSB_UA = 0.24,
-    parameter real IVDD_UA = 1.2,
-    parameter real QSTAGE_FC = 3.1,
-    parameter real LATENCY_NS = 0.9,
+    parameter real IBASE_UA = 1.76,
+    parameter real ILSB_UA = 0.222,
+    parameter real IVDD_UA = 5.83,
+    parameter real QSTAGE_FC = 4.51,
+    parameter real LATENCY_NS = 0.72,
 
     // share of a stage delay that the starve current does not set
     parameter real TFIXED_NS = 0.0,

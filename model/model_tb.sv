@@ -3,11 +3,11 @@
 // Bursts of the model at every code and in the strobe cases of the specification, one line a
 // burst: "burst LABEL code C ph1 N ph2 M freq_mhz F latency_ns L". benches/model.py reads them.
 module model_tb;
-  parameter real IBASE_UA = 5.9;
-  parameter real ILSB_UA = 0.24;
-  parameter real IVDD_UA = 1.2;
-  parameter real QSTAGE_FC = 3.1;
-  parameter real LATENCY_NS = 0.9;
+  parameter real IBASE_UA = 1.76;
+  parameter real ILSB_UA = 0.222;
+  parameter real IVDD_UA = 5.83;
+  parameter real QSTAGE_FC = 4.51;
+  parameter real LATENCY_NS = 0.72;
   parameter real TFIXED_NS = 0.0;
   parameter real VDD_V = 1.2;
   parameter real TEMP_C = 27.0;
@@ -16,7 +16,7 @@ module model_tb;
   parameter real CURRENT_TC_PPM = 0.0;
   parameter real CHARGE_VDD_EXP = 0.0;
   parameter real CHARGE_TC_PPM = 0.0;
-  parameter int TRIM_CODE = 16;
+  parameter int TRIM_CODE = 11;
 
   logic strobe = 1'b0;
   logic init = 1'b1;

@@ -1,5 +1,6 @@
 """Tests of benches/model_fit.py and of the model in Icarus (benches/model.py's run_model)."""
 
+import json
 import math
 import os
 import sys
@@ -9,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model  # noqa: E402
+import model_records  # noqa: E402
 import model_fit as mf  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -143,3 +145,37 @@ def test_the_model_fails_without_its_source(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(model.ModelError):
         model.run_model(dict(KNOWN), 11, tmp_path)
+
+
+def write_record(folder, corner, params, points):
+    path = folder / corner / "spec" / "model" / corner / "model_parameters.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"corner": corner, "trim_code": 11, "parameters": params, "points": points}))
+
+
+def test_model_records_from_known_parameters(tmp_path, monkeypatch):
+    # the core's grid points made by the same model: every check error is 0
+    monkeypatch.chdir(ROOT)
+    params = dict(KNOWN, **DRIFT, LATENCY_NS=0.7, VDD_V=1.2, TEMP_C=27.0)
+    grid = [(v, t) for v in (1.08, 1.2, 1.32) for t in (-40.0, 27.0, 85.0)]
+    points = [{"code": 11, "vdd": v, "temp": t, "current_ua": 1.0, "freq_mhz": mf.model_freq_mhz(params, 11, v, t)}
+              for v, t in grid]
+    for corner in model_records.CORNERS:
+        write_record(tmp_path, corner, params, points)
+    assert model_records.main([str(tmp_path), "--commit", "abc1234"]) == 0
+    codes = (tmp_path / "model_codes.csv").read_text().splitlines()
+    assert codes[0].startswith("# from the model") and "abc1234" in codes[0] and codes[1] == "corner,code,freq_mhz"
+    assert len(codes) == 2 + 3 * 32
+    assert float(codes[2 + 31].split(",")[2]) == pytest.approx(mf.model_freq_mhz(params, 31), rel=1e-4)
+    drift = (tmp_path / "model_drift.csv").read_text().splitlines()
+    assert drift[1] == "corner,vdd,temp,freq_mhz" and len(drift) == 2 + 3 * 9
+    check = (tmp_path / "model_check.csv").read_text().splitlines()[2:]
+    assert {row.split(",")[-1] for row in check} <= {"0.00", "-0.00"}
+
+
+def test_model_records_fail_without_a_drift_fit(tmp_path):
+    for corner in model_records.CORNERS:
+        write_record(tmp_path, corner, dict(KNOWN), [])
+    assert model_records.main([str(tmp_path)]) == 1
+    (tmp_path / "typical" / "spec" / "model" / "typical" / "model_parameters.json").write_text("{garbled")
+    assert model_records.main([str(tmp_path)]) == 1
