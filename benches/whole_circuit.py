@@ -20,7 +20,7 @@ from pathlib import Path
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|no such command|Unable to open input file", re.M)
+                   r"Timestep too small|no such command|Unable to open input file|PPerror", re.M)
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)

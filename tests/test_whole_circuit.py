@@ -69,3 +69,4 @@ def test_errors_finds_ngspice_failures_and_not_figures():
     log = "error = 1.2e-02\nError: no burst after the first strobe\ndoAnalyses: TRAN:  Timestep too small; time = 3e-06\n"
     assert wc.errors(log) == ["Error: no burst after the first strobe", "doAnalyses: TRAN:  Timestep too small; time = 3e-06"]
     assert wc.errors("trim_error_pct = 0.5\nNote: Starting dynamic gmin stepping\n") == []
+    assert wc.errors("PPerror: syntax error\nedges = 32\n") == ["PPerror: syntax error"]
