@@ -61,7 +61,7 @@ setup:
 burst: setup netlists
 	@mkdir -p build
 	signoff sim signoff/hawburstclock.toml burst --corner typical --at vdd=1.2 --at temp=27 -D burst_strobes=1 --out build/burst; status=$$?; \
-	$(PYTHON) benches/plot_burst.py build/burst/spec/burst/typical_temp_27_vdd_1.2/burst.dat build/burst_typical.png \
+	$(PYTHON) benches/plot_burst.py build/burst/spec/burst/typical*/burst.dat build/burst_typical.png \
 	  --title "hawburstclock: burst at typical (tt, 1.2 V, 27 C), core extracted, other cells schematic" && \
 	echo "plot: build/burst_typical.png"; exit $$status
 

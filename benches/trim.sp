@@ -1,7 +1,7 @@
 * hawburstclock trim bench: the core (bias, trim DAC, ring) at 1.2 V and 27 C, whatever the
-* corner's supply and temperature; only the corner's process and passives act. Binary search of
-* the trim code (benches/trim_search.inc: 5 steps and the neighbour), then codes 0 and 31 for
-* the trim span. Figures: error_pct = |f_best / 160 MHz - 1| * 100,
+* corner's supply and temperature; only the corner's process and passives act. Search of the
+* trim code (benches/trim_search.inc: codes 0 and 31, then the pair that brackets 160 MHz), whose
+* codes 0 and 31 give the trim span. Figures: error_pct = |f_best / 160 MHz - 1| * 100,
 * margin_low_pct = (1 - f0 / 160 MHz) * 100, margin_high_pct = (f31 / 160 MHz - 1) * 100,
 * code (best code) and f_mhz (its frequency).
 * The core as extracted from its layout (hbc_core), the phase block hbc_phase as a schematic.

@@ -7,7 +7,8 @@
 * (uic), and test rises at 2.5 us. The operating point of the closed loop is not found at every
 * process and passive corner (design review R15: it failed on every node at one crossing, and
 * silently became a transient one that leaves latches metastable); a power-up needs none.
-* The measured window starts 8 ns after test rises; 46 ns hold 5 rises of the slowest code.
+* The measured window starts 8 ns after test rises; 58 ns hold 5 rises down to 90 MHz, since
+* the search measures code 0.
 alterparam vstart = 0
 alterparam vlevel = 1.2
 alterparam tramp = 1u
@@ -18,7 +19,7 @@ option temp = 27
 set trim_node = ph1
 set trim_vhigh = 1.2
 set trim_tstep = 100p
-set trim_tstop = 2.546u
+set trim_tstop = 2.566u
 set trim_from = 2.508u
 set trim_tran = "0 1n uic"
 .include benches/trim_search.inc

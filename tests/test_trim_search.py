@@ -1,7 +1,7 @@
-"""Tests of benches/trim_search.inc (the binary trim search) on a stand-in with a known answer.
+"""Tests of benches/trim_search.inc (the trim search) on a stand-in with a known answer.
 
 Each case runs ngspice on tests/cases/trim_known.sp, an oscillator whose frequency is
-f0 + fstep * code, and checks the code and frequency that the search leaves.
+f0 + fstep * code + fcurve * code^2, and checks the code and frequency that the search leaves.
 """
 
 import pathlib
@@ -14,9 +14,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "trim_known.sp"
 
 
-def search(tmp_path, f0, fstep):
+def search(tmp_path, f0, fstep, fcurve=0.0):
     text = CASE.read_text()
-    text = re.sub(r"(?m)^\.param f0=\S+ fstep=\S+$", f".param f0={f0:g} fstep={fstep:g}", text)
+    text = re.sub(r"(?m)^\.param f0=\S+ fstep=\S+ fcurve=\S+$", f".param f0={f0:g} fstep={fstep:g} fcurve={fcurve:g}", text)
     text = text.replace("TRIM_SEARCH", str(ROOT / "benches" / "trim_search.inc"))
     deck = tmp_path / "trim_known.sp"
     deck.write_text(text)
@@ -37,6 +37,14 @@ def test_search_finds_the_nearest_code(tmp_path, f0, fstep, code):
     assert "Error" not in out
     assert found["trim_code"] == code
     assert found["trim_fmhz"] == pytest.approx((f0 + fstep * code) / 1e6, abs=0.05)
+
+
+def test_a_curved_span_walks_from_the_interpolated_code(tmp_path):
+    # f(19) = 156.1 MHz, f(20) = 161.0 MHz; interpolation between codes 0 and 31 guesses 14
+    out, found = search(tmp_path, 101e6, 1e6, 0.1e6)
+    assert "Error" not in out
+    assert found["trim_code"] == 20
+    assert found["trim_fmhz"] == pytest.approx(161.0, abs=0.05)
 
 
 def test_frequency_is_not_off_by_two(tmp_path):

@@ -37,7 +37,10 @@ or DLL. Each phase drives 250 fF.
 Leaf cells are xschem schematics (`xschem/`); the levels above them (`spice/hbc_counter.spice`,
 `spice/hbc_core.spice`, `spice/hawburstclock.spice`) are hand-written SPICE. Each schematic net
 carries an estimated wire load of the kit's cap_cpara, by classes taken from the drawn core's
-extraction (written in each cell). Benches are ngspice decks in `benches/`. `doc/` holds the
+extraction (written in each cell). Benches are ngspice decks in `benches/`. The real-number
+model is `model/hawburstclock.sv` (`doc/model.md`), the tester logic that counts rclk for the
+trim is `rtl/hbc_tester.sv` with its stock OpenROAD flow in `flow/`, and `xschem/hawburstclock.sym`
+places the IP in a chip's schematic. The datasheet is `doc/datasheet.md`. `doc/` also holds the
 review table (`doc/design_review.rst`), the design failures met and the sign-off's cost
 (`doc/failures.md`), and the runs at the crossings and under mismatch (`doc/crossings.md`).
 
@@ -118,15 +121,17 @@ empty: 100 um resistor strips and 20 um long units in rows); a folded floorplan 
 
 ## The two commands
 
-Needed on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with
-pip, and **signoff**, the project's sign-off tool (`signoff help`). signoff's last line is its
+Needed on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic,
+KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
+with pip, and **signoff**, the project's sign-off tool (`signoff help`). signoff's last line is its
 verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is listed in
 `signoff/pending`).
 
 ```
-make burst    # sets up (pip packages, xschem netlists) and runs the main job: a burst at the
-              # typical corner, its figures, and build/burst_typical.png (strobe, ph1, ph2)
-make test     # the project's tests (measurement code, trim search, antenna report reading)
+make burst    # sets up (pip packages, xschem netlists) and runs the main job: one trimmed
+              # burst at the typical corner and 1.2 V, its figures, and build/burst_typical.png
+make test     # the project's tests (measurement code, trim search, model fit, logic benches,
+              # flow report reading, antenna report reading, the symbol's netlist)
 ```
 
 CI (`.ci/run`) installs what it uses, builds the netlists and the core's layout, runs
@@ -143,13 +148,22 @@ bad-strobe bench (a runt, a bouncing fall and a slow ramp, one burst each) at th
 (`sweeps/bad_strobe.toml`), and `make mismatch` the burst on 8 fixed-seed samples at slow_cold
 (`sweeps/mismatch.toml`). `doc/crossings.md` holds their records, failures too: `make crossings`
 whole at a9d79d8 (the circuit before the R17 and R18 repairs), its benches run one by one since,
-and `make mismatch` at b11fe17.
+and `make mismatch` at b11fe17. `make model-records` writes the model's frequency at all 32
+codes and over the supply and temperature grid at each corner (`doc/model.md`), and `make
+logic` runs the tester logic's benches and its flow alone.
 
 ## Verification
 
 - Rows: `signoff run` on the four configurations, from the figures that the benches print
   (schematic leaf cells with estimated wire loads, the core extracted). The measurement code
-  (`benches/burst_measure.py`, the trim search) has its own tests in `tests/` (`make test`).
+  (`benches/burst_measure.py`, the trim search, the model fit, test_exit's state and stitched
+  records, the logic bench's and the flow's report reading) has its own tests in `tests/`
+  (`make test`).
+- Model and logic: the model bench fits the model to the extracted core at each corner and runs
+  it in Icarus (rows model_frequency, model_burst); the tester logic's self-checking bench runs
+  around the model in Icarus, its reset test in Icarus on the RTL and on a Yosys netlist, and
+  its stock OpenROAD flow routes it and times it at the slow and fast corners with a 5% derate
+  (rows tester_*, reset_unknowns, flow_*).
 - Layout: `signoff run signoff/core.toml` runs the kit's KLayout DRC deck on hbc_core (zero
   errors) and Magic extraction with netgen LVS against the joined schematic (match). The kit's
   latch-up tie rule and wide-line spacing rules are in that deck, and its log shows them run:
@@ -159,8 +173,12 @@ and `make mismatch` at b11fe17.
   no antennas: the kit's antenna deck runs on hbc_core as the core configuration's antenna
   bench (row core_antenna, at most 0).
 - Planted faults, each a patch applied to a copy: `bias_resistor_half` (a bias resistor sized
-  with half its squares, caught by trim_margin_low) and `dac_dump_switch_code` (a layout slip:
-  the DAC's dump switches on the code lines, caught by LVS of hbc_core).
-- Not verified here: the model, the tester logic and its flow (not built), the period jitter
-  (an estimate from .noise), and the whole `make crossings` and `make mismatch` with the
-  circuit of this release (doc/crossings.md says which runs were made).
+  with half its squares, caught by trim_margin_low), `dac_top_bits_swapped` (the DAC's bits 3
+  and 4 exchanged in schematic and layout alike, caught by model_frequency),
+  `dac_dump_switch_code` (a layout slip: the DAC's dump switches on the code lines, caught by
+  LVS of hbc_core) and `logic_count_not_cleared` (the tester logic's count not cleared at the
+  start of a window, caught by tester_bench).
+- Not verified here: the period jitter (an estimate from .noise), the model's drift records away
+  from the fitted points (pending model-drift), the flow's LVS (the flow's `make lvs` fails as
+  installed), and the whole `make crossings` and `make mismatch` with the circuit of this
+  release (doc/crossings.md says which runs were made).

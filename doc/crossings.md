@@ -95,6 +95,11 @@ From the sweep. Every row met at every crossing: settle 1.02 to 1.47 us after a 
 
 ## test_exit (whole circuit): leaving tester mode around the counter's hold cycle (R10)
 
+These records are of the former bench, which ran the six exits in two transients from
+power-up. Since issue 13 the bench (`benches/test_exit.py`) runs the part that every exit shares
+once and starts each exit from its state (doc/failures.md, CI time, fourth round); no crossing
+has run it yet.
+
 From the sweep: two runs a crossing (half 1: exits at d32 - 0.5, - 0.1, + 0.3 periods; half 2:
 - 0.3, + 0.1, + 0.5), code 16.
 

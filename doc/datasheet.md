@@ -82,10 +82,33 @@ a share of about 15% proportional to the supply. Each process corner must be tri
    `32 * count * f_ref / N`.
 3. Keep the code whose frequency is nearest 160 MHz, and set test low.
 
-Because the frequency rises monotonically with the code, a binary search over five codes and a
-check of the neighbours takes seven windows.
+Because the frequency rises monotonically with the code, four windows usually do: codes 0 and
+31, then the code that interpolation between them gives and its upper neighbour, moving a code
+at a time until the pair brackets 160 MHz.
 
-TESTER-LOGIC-TABLE
+The tester logic is synthesisable SystemVerilog (`rtl/hbc_tester.sv`, module `hbc_tester`,
+WIDTH = 16) and runs on the tester's reference clock. rclk enters it through a two-flop
+synchroniser and an edge detector, so only that one bit crosses between the clocks and no
+multi-bit count is ever sampled while it changes.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | Reference clock, 40 to 100 MHz. |
+| rst_n | input | 1 | Reset, active low. Asserts at once and is released in step with clk through a two-flop synchroniser. |
+| rclk | input | 1 | The IP's rclk. Unrelated to clk. |
+| start | input | 1 | Synchronous to clk. A rising edge starts a measurement and clears the count. |
+| window | input | 16 | N, the window length in clk cycles. Held steady while measuring. |
+| shift | input | 1 | Synchronous to clk. Each clk cycle with shift high moves the next bit onto sdo. |
+| busy | output | 1 | High while the window is open. |
+| done | output | 1 | High from the end of the window until the next start. |
+| sdo | output | 1 | The count, most significant bit first, valid while done is high. 16 bits. |
+
+The window covers exactly N clk cycles after the cycle that samples start, and done rises N + 1
+cycles after it. N = 0 reads 0. The count is within one of `N * T_clk * f_ring / 32`. rclk must
+be at most a quarter of clk: the ring's highest rate over the corners and codes, about 300 MHz,
+gives rclk about 9.4 MHz, so clk must be at least 40 MHz. After reset, busy, done and sdo are
+low. The logic goes through the kit's stock OpenROAD flow on sg13g2_stdcell at a 10 ns clock
+(`flow/`), timed at the slow and fast corners with a 5% derate.
 
 ## Characteristics
 
@@ -94,6 +117,29 @@ TABLE-OF-ROWS
 ![frequency against code](freq_code.png)
 
 ![drift over supply and temperature](drift.png)
+
+## Model
+
+`model/hawburstclock.sv` is a real-number SystemVerilog model with the IP's pins, for the
+simulation of the chip's logic around the IP. It is not synthesisable. Its stage delay is
+`td = QSTAGE / I + TFIXED` with the ring current `I = IBASE + code * ILSB + IVDD`, so the
+frequency is `1 / (14 * td)`. ph1 is high for 4 td, ph2 rises 7 td after ph1, every accepted
+strobe gives exactly 32 cycles, and the trigger, init and tester mode behave as described above.
+The parameters of each corner are fitted by the model bench (`benches/model.py`) from the
+extracted core at codes 0 and 31, with the current read from a copy of a starve device, and the
+model is then compared with the core at codes 8, 16 and the trim code. `doc/model.md` describes
+the parameters, the fit and the records. IVDD in the fit is the supply's share of the current
+as `VDD * dI/dVDD`, which also holds the devices' own supply dependence, so it is larger than
+the share that the DAC draws from the supply alone.
+
+MODEL-PARAMS
+
+Records too long for CI come from the model (`make model-records`): the frequency at all 32
+codes at each corner (plotted above) and over the supply and temperature grid. Over that grid
+the model is within 2% of the core where the point shares the corner's supply or temperature,
+and up to 8.1% off elsewhere (fast_hot at 1.08 V and -40 C), since its separate supply and
+temperature terms cannot follow the core's supply sensitivity as it changes with temperature.
+Use the drift rows of the table, which are transistor figures, for the drift.
 
 ## The drawn core
 

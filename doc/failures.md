@@ -270,6 +270,41 @@ estimated wire loads; no layout exists yet.
   (the deck rounds it); a window opening at half supply dropped the first pulse on the slow ramp,
   where the burst starts about 40 ps before the pin reaches half (it opens at the 90% fall).
 
+## Model and tester logic (issue 13)
+
+- **Current alone missed the core's frequency by 2.6% (model).** Cause: f = I / (14 QSTAGE)
+  rose less than the starve current from code 0 to 31 (ratio 1.74 against 1.91 at typical), as
+  part of each stage delay is not set by that current. Fix: a fixed share TFIXED_NS of the stage
+  delay, fitted with QSTAGE_FC from codes 0 and 31: model_frequency 0.27% at typical.
+- **Corner points ran out of their window at slow_cold (model bench).** Cause: the trim
+  bench's window (from 12.2 ns, five rises) did not end within the transient at code 0 at 1.08 V
+  and -40 C (94 MHz). Fix: the trim search runs as its own deck (benches/trim_core.sp) and the
+  corner points take the first period from the operating point.
+- **Model outputs stayed unknown.** Cause: with init held from time 0 no event ran the clear and
+  arm logic, so ph1 and ph2 stayed x and strobes were ignored. Fix: that logic is evaluated
+  once at time 0.
+- **`gt` is an ngspice operator.** Cause: a loop variable named gt gave a parse error (PPerror)
+  and no drift points, and the log held no line that the bench took for an error. Fix: the name
+  changed; benches/model.py and benches/whole_circuit.py fail on PPerror.
+- **Model drift over the grid (open, pending model-drift).** The supply and temperature terms,
+  fitted at the four grid points that share the corner's supply or temperature, leave the far
+  points 3.78% (typical), 6.11% (slow_cold) and 8.13% (fast_hot, 1.08 V, -40 C) off the core
+  (`make model-records`, build/model-records/model_check.csv).
+- **One route violation held the flow for most of its time.** Cause: the clk pin on Metal3 at
+  the left edge kept a spacing violation against VDD through 12 detailed-route iterations (362
+  CPU-s). Fix: pins on the top and bottom edges only (PLACE_PINS_ARGS): clean after 4
+  iterations, the whole flow 124 CPU-s.
+- **The flow took every core.** Cause: ORFS sets NUM_CORES to nproc, and global placement alone
+  took 164 CPU-s for 357 instances on 8 threads (610 CPU-s for the flow). Fix: NUM_CORES = 1.
+- **Asynchronous inputs left unconstrained.** Cause: set_max_delay alone left rclk and rst_n
+  without an input delay, and rclk_meta/D was reported unconstrained. Fix: a zero input delay,
+  `set_max_delay -ignore_clock_latency` and `set_false_path -hold` on both.
+- **A window one reference cycle long is invisible to a one-count check.** The logic fault was
+  first to be a window one cycle too long; it moves the count by at most a quarter (rclk is at
+  most a quarter of the reference), which the tester bench's check within one count cannot see
+  honestly. The planted slip is instead the count not cleared at the start of a window
+  (tests/faults/logic_count_not_cleared.patch), caught with 10 of 15 checks failing.
+
 ## Sign-off run time (R7, the 30-minute aim)
 
 - **CI far over its 30-minute aim.** Figure: a clean clone's `.ci/run` at commit c26233a took 53
