@@ -12,13 +12,14 @@
 #   make mismatch   outside CI: the burst on 8 fixed-seed mismatch samples at slow_cold
 #   make model-records  outside CI: the model bench with its drift grid at each corner, then the
 #                   model's frequency at every code and over supply and temperature (CSV)
+#   make datasheet-plots  the datasheet's plots from a signoff run and the model's records
 SHELL := /bin/bash
 PYTHON ?= python3
 SCH := $(wildcard xschem/*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists gds layout-png burst test logic signoff crossings mismatch model-records clean
+.PHONY: all setup netlists gds layout-png burst test logic signoff crossings mismatch model-records datasheet-plots clean
 
 all: netlists
 
@@ -101,6 +102,16 @@ model-records: netlists
 	  MODEL_DRIFT=1 signoff sim signoff/hawburstclock.toml model --corner $$corner --out $(SWEEP_OUT)/model-records/$$corner || exit 1; \
 	done
 	$(PYTHON) benches/model_records.py $(SWEEP_OUT)/model-records --commit "$$(git describe --always --dirty --abbrev=7)"
+
+# The datasheet's plots (doc/freq_code.png, doc/drift.png, doc/latency_parts.png) from a signoff
+# run of the main configuration and the model's records (make model-records); LABEL and
+# RECORDS_LABEL name the runs in the plots' titles.
+DATASHEET_RUN ?= build/signoff/hawburstclock
+LABEL ?= signoff run of $(shell git describe --always --dirty --abbrev=7)
+RECORDS_LABEL ?= make model-records at $(shell git describe --always --dirty --abbrev=7)
+datasheet-plots:
+	$(PYTHON) benches/plot_datasheet.py --run $(DATASHEET_RUN) --codes $(SWEEP_OUT)/model-records/model_codes.csv \
+	  --label "$(LABEL)" --records-label "$(RECORDS_LABEL)"
 
 clean:
 	rm -rf build

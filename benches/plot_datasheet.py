@@ -7,8 +7,8 @@
 
 --run is a signoff output folder (build/signoff/hawburstclock after `signoff run`), which holds
 spec/values.csv and each run's log under spec/BENCH/WHERE/; --codes is the model's frequency
-record (columns corner, code, freq_mhz); --label names the run that made the figures and goes
-into every title. A missing file, column or figure fails the script.
+record (columns corner, code, freq_mhz); --label and --records-label name the runs that made
+them and go into the titles. A missing file, column or figure fails the script.
 """
 
 import argparse
@@ -119,7 +119,7 @@ def plot_codes(curves, label, png):
     axis.axhspan(160 * 0.98, 160 * 1.02, color="grey", alpha=0.15)
     axis.set_xlabel("trim code")
     axis.set_ylabel("ring frequency (MHz)")
-    axis.set_title(f"frequency against code, 1.2 V, 27 C: model ({label})", fontsize=8)
+    axis.set_title(f"frequency against code at each corner's supply and temperature:\nmodel ({label})", fontsize=8)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -159,7 +159,7 @@ def plot_latency(parts, label, png):
     axis.axvline(1.5, color="black", linewidth=0.8)
     axis.set_yticks(range(len(CORNERS)), CORNERS)
     axis.set_xlabel("time from the strobe's half-supply crossing (ns)")
-    axis.set_title(f"latency and its parts: core extracted, other cells schematic ({label})", fontsize=8)
+    axis.set_title(f"latency and its parts: core extracted, other cells schematic\n({label})", fontsize=8)
     axis.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(png)
@@ -169,7 +169,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", required=True, help="signoff output folder of the main configuration")
     parser.add_argument("--codes", required=True, help="the model's frequency record (corner, code, freq_mhz)")
-    parser.add_argument("--label", required=True, help="the run that made the figures, for the titles")
+    parser.add_argument("--label", required=True, help="the signoff run, for the titles")
+    parser.add_argument("--records-label", required=True, help="the run that made the model's records, for its title")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     try:
@@ -179,7 +180,7 @@ def main(argv=None):
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
-    plot_codes(curves, args.label, Path(args.out, "freq_code.png"))
+    plot_codes(curves, args.records_label, Path(args.out, "freq_code.png"))
     plot_drift(points, args.label, Path(args.out, "drift.png"))
     plot_latency(parts, args.label, Path(args.out, "latency_parts.png"))
     return 0

@@ -48,7 +48,7 @@ review table (`doc/design_review.rst`), the design failures met and the sign-off
 
 Figures with the core (bias, DAC, ring) **extracted** from its layout (Magic, wiring
 capacitance) and the other cells from their schematics (xschem netlists with estimated wire
-loads), all from one run: `.ci/run` on a clean clone of commit b11fe17 with an empty HOME,
+loads), all from one run: `.ci/run` on a clean clone of commit 66dc40e with an empty HOME,
 unless a cell says otherwise. CI's `signoff run` writes the full tables in
 `build/signoff/NAME/spec/table.md`. Each cell is the least to the greatest value printed at that
 corner.
@@ -75,18 +75,22 @@ corner.
 | burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
 | burst_close_latency (ns) (project row) | at most 1.5 | 0.719 to 0.721 | 1.396 to 1.398 | 0.448 | met (the strobe in the drain, late as designed: 1.06 / 1.40 / 1.15 ns, printed) |
 | burst_close_full_width (project row) | 0.9 to 1.1 | 0.987 to 1.050 | 0.988 to 1.050 | 0.974 to 1.008 | met |
-| test_exit_whole_bursts (project row), six exits around the hold cycle, two runs of three | 0 | 0 (64, 32, 32 pulses a phase in each half) | 0 (the same) | 0 (the same) | met |
-| test_exit_full_width (project row) | 0.9 to 1.1 | 0.990 to 1.004 | 0.992 to 1.003 | 0.989 to 1.004 | met |
-| test_exit_after_stop (project row) | at most 0.1 | 2.9e-6 | 3.4e-6 | 9.9e-6 | met |
-| rest_timer_margin (project row): timer over the longest a-and-b overlap at code 0 | at least 1.5 | 3.26 | 4.87 | 1.98 | met |
+| test_exit_whole_bursts (project row), six exits around the hold cycle from one shared state | 0 | 0 (32 pulses a phase at -0.5, -0.3, -0.1, +0.1 periods, 64 at +0.3, +0.5) | 0 (the same) | 0 (the same) | met |
+| test_exit_full_width (project row) | 0.9 to 1.1 | 0.992 to 1.005 | 0.994 to 1.003 | 0.989 to 1.003 | met |
+| test_exit_after_stop (project row) | at most 0.1 | 2.9e-6 | 3.4e-6 | 9.8e-6 | met |
+| rest_timer_margin (project row): timer over the longest a-and-b overlap at code 0 | at least 1.5 | 3.25 | 4.88 | 1.98 | met |
 | crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.63 / 16.2 / 38.1; ff, res wcs: 0.83 / 33.6 / 24.4 | | | met (SIGNOFF PASS) |
-| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs 2.80; ff, res wcs 3.48; ff, 1.32 V, -40 C 3.36; the same with wcs passives 4.01 | | | met |
+| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs 2.81; ff, res wcs 3.48; ff, 1.32 V, -40 C 3.36; the same with wcs passives 4.01 | | | met |
 | core.toml: core_trim_window (%), DRC, LVS, core_antenna | 2; 0 errors; match; 0 | 0.70 | 0.51 | 0.21 | met; DRC 0, LVS match, antenna 0, layout fault caught (SIGNOFF PASS) |
 | make mismatch (outside CI, b11fe17): burst at slow_cold, 8 samples | the burst rows | latency 1.376 to 1.413 ns, duty up to 33.8%, widths 0.989 to 1.061 | | | met (SIGNOFF PASS; doc/crossings.md) |
 | low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.67 ns, printed only) | | | met (stretch) |
 | period_jitter (stretch, ps) | at most 10 | 14.6 (estimate from .noise: bias and stages) | | | missed (stretch) |
-| model_*, tester_*, reset_unknowns, flow_* | | not built yet | | | pending |
-| CI: CPU-minutes, wall time on 8 cores, longest ngspice run (budget, not a row) | 200; 30 min; 15 min | 270.0 CPU-minutes, 39 min 58 s, 14.4 CPU-minutes | | | CPU and wall time missed (pending ci-time); doc/failures.md |
+| model_frequency (%): model against the extracted core at codes 8, 16 and the trim code | at most 3 | 0.27 | 0.20 | 1.04 | met |
+| model_burst: edges a phase a strobe in the model | 32 | 32 | 32 | 32 | met |
+| tester_bench, tester_checks: failed checks, checks (Icarus, around the model) | 0; at least 10 | 0; 15 | | | met |
+| reset_unknowns: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| flow_drc, flow_antenna, flow_setup, flow_hold: stock OpenROAD flow, slow and fast, 5% derate | 0; 0; at least 0 ns; at least 0 ns | 0; 0; 5.474 ns; 0.075 ns | | | met |
+| CI: CPU-minutes, wall time on 8 cores, longest ngspice run (budget, not a row) | 220; 30 min; 15 min | 235.7 CPU-minutes, 36 min 55 s, 12.3 CPU-minutes | | | CPU and wall time missed (pending ci-time); doc/failures.md |
 
 The main job's plot, `doc/burst_typical.png` (typical, core extracted, the burst bench of the CI
 run above, drawn by `benches/plot_burst.py`): the first burst, and its first cycles.
@@ -167,7 +171,7 @@ logic` runs the tester logic's benches and its flow alone.
 - Layout: `signoff run signoff/core.toml` runs the kit's KLayout DRC deck on hbc_core (zero
   errors) and Magic extraction with netgen LVS against the joined schematic (match). The kit's
   latch-up tie rule and wide-line spacing rules are in that deck, and its log shows them run:
-  in the CI run of b11fe17 (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
+  in the CI run of 66dc40e (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
   rule LU.b") and back.log lines 354 to 379 (M1.e, M2.e, M3.e, M4.e, M5.e) and 415 to 428
   (TM1.a, TM1.b, TM2.a, TM2.b, TM2.bR). The project keeps no second DRC script. signoff checks
   no antennas: the kit's antenna deck runs on hbc_core as the core configuration's antenna

@@ -5,9 +5,9 @@ processors of an image-sensor readout chip, in IHP SG13G2 with sg13_lv devices. 
 edge of the row strobe starts exactly 32 cycles of two non-overlapping phases at a trimmed
 160 MHz, after which the clock stops until the next strobe. The source is a seven-stage
 current-starved ring oscillator that a 16-cell Johnson counter stops on its 32nd cycle, so
-there is no PLL or DLL and nothing runs between bursts except the bias. A 5-bit code trims the
-ring current at 1.2 V and 27 C, and a test pin lets the ring run free so that a tester can
-measure it through a divided clock and choose the code.
+there is no PLL or DLL, and only the bias and the trim DAC draw current between bursts. A 5-bit
+code trims the ring current at 1.2 V and 27 C, and a test pin lets the ring run free so that a
+tester can measure it through a divided clock and choose the code.
 
 | Parameter | Value |
 |---|---|
@@ -112,7 +112,47 @@ low. The logic goes through the kit's stock OpenROAD flow on sg13g2_stdcell at a
 
 ## Characteristics
 
-TABLE-OF-ROWS
+Every figure below is from one run, `.ci/run` on a clean clone of commit 66dc40e with an empty
+HOME, and each row names its source: "whole circuit" is the IP on transistors with the core
+(bias, DAC and ring) extracted from its layout and the other cells from their schematics with
+estimated wire loads, "core" the extracted core loaded by the phase block, "model" the
+real-number model, and "logic" the tester logic in Icarus or through the OpenROAD flow. A cell
+gives the least to the greatest value at that corner. The corners are typical (tt, 1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
+passives), and the trim rows run at 1.2 V and 27 C with each corner's process and passives.
+
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Rising edges a phase a strobe (burst_edges) | exactly 32 | 32 | 32 | 32 | whole circuit |
+| First and last pulse over the median width (burst_full_width) | 0.9 to 1.1 | 0.988 to 1.050 | 0.991 to 1.049 | 0.974 to 1.007 | whole circuit |
+| Highest excursion after the stop, of the supply (burst_after_stop) | at most 0.1 | 1.7e-6 | 3.4e-6 | 1.1e-5 | whole circuit |
+| Strobe fall to the first ph1 rise (burst_latency) | at most 1.5 ns | 0.720 to 0.721 ns | 1.398 ns | 0.448 ns | whole circuit |
+| ph1 duty (phase1_duty) | 20 to 34% | 28.9 to 30.1% | 30.4 to 32.0% | 27.6 to 28.0% | whole circuit |
+| Gap between the phases' half-supply crossings (phase_gap) | at least 50 ps | 1074 ps | 835 to 839 ps | 1243 to 1244 ps | whole circuit |
+| Supply current at a 1 MHz strobe rate (supply_current) | at most 150 uA | 74.3 uA | | | whole circuit |
+| Strobes 260 ns apart, one inside a burst, one in the drain: edges, latency, widths | 32; 1.5 ns; 0.9 to 1.1 | 32; 0.719 to 0.721 ns; 0.987 to 1.050 | 32; 1.396 to 1.398 ns; 0.988 to 1.050 | 32; 0.448 ns; 0.974 to 1.008 | whole circuit |
+| Leaving tester mode at six points around the hold cycle: pulses modulo 32, widths | 0; 0.9 to 1.1 | 0; 0.992 to 1.005 | 0; 0.994 to 1.003 | 0; 0.989 to 1.003 | whole circuit |
+| Trim error at the best code (trim_window) | at most 2% | 0.70% (code 11) | 0.52% (code 20) | 0.21% (code 6) | core |
+| Code 0 below and code 31 above 160 MHz (trim_margin_low, trim_margin_high) | at least 5% each | 22.4%, 34.7% | 31.3%, 14.6% | 15.1%, 56.3% | core |
+| Deviation from 1.2 V and 27 C over 1.08 to 1.32 V and -40 to 85 C (drift) | at most 20% | 11.13% | 13.74% | 6.36% | core |
+| Code step over the nominal step (trim_step) | 0.4 to 2 | 0.90 to 1.11 | 0.89 to 1.12 | 0.94 to 1.05 | core |
+| The same over 20 mismatch samples (trim_step_mismatch) | 0.4 to 2 | 0.81 to 1.24 | 0.76 to 1.32 | 0.84 to 1.18 | core |
+| Bias settling after a 0.1 us supply ramp (bias_startup) | at most 5 us | 1.24 us | 1.32 us | 1.13 us | core |
+| Started bias current (bias_started) | at least 1 uA | 3.44 uA | 2.75 uA | 4.30 uA | core |
+| Rest timer over the longest a-and-b overlap (rest_timer_margin) | at least 1.5 | 3.25 | 4.88 | 1.98 | core, control block |
+| Model frequency against the core at codes 8, 16 and the trim code (model_frequency) | at most 3% | 0.27% | 0.20% | 1.04% | model |
+| Edges a phase a strobe in the model (model_burst) | exactly 32 | 32 | 32 | 32 | model |
+| Tester bench: failed checks, checks (tester_bench, tester_checks) | 0; at least 10 | 0; 15 | | | logic |
+| Unknown outputs after reset (reset_unknowns) | 0 | 0 | | | logic |
+| Flow: routing and antenna violations, worst setup and hold slack of slow and fast, 5% derate | 0; 0; at least 0 ns; at least 0 ns | 0; 0; 5.474 ns; 0.075 ns | | | logic |
+| Bursts at 0.9 V and 27 C (low_supply_burst, stretch) | 32 | 32 (latency 1.67 ns) | | | whole circuit |
+| Period jitter, estimate from .noise (period_jitter, stretch) | at most 10 ps | 14.6 ps (missed) | | | core |
+
+The drawn core alone (signoff/core.toml) has no DRC error in the kit's KLayout deck, matches its
+schematic in LVS, has no antenna violation in the kit's antenna deck, and trims within 0.70 /
+0.51 / 0.21% at the three corners. At the process crossings (signoff/crossings.toml) the trim
+is within 0.63% (ss with bcs passives) and 0.83% (ff with wcs passives) with margins of 16.2%
+or more, and the rest timer's margin is 2.80 or more, down to ff at 1.32 V and -40 C.
 
 ![frequency against code](freq_code.png)
 
@@ -132,7 +172,18 @@ the parameters, the fit and the records. IVDD in the fit is the supply's share o
 as `VDD * dI/dVDD`, which also holds the devices' own supply dependence, so it is larger than
 the share that the DAC draws from the supply alone.
 
-MODEL-PARAMS
+The fitted parameters of the CI run of 66dc40e (model bench, each corner at its own supply and
+temperature; LATENCY_NS is the burst bench's latency, set in the bench, not fitted):
+
+| Parameter | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| IBASE_UA (uA) | 1.763 | 0.517 | 3.200 |
+| ILSB_UA (uA) | 0.2220 | 0.1742 | 0.2806 |
+| IVDD_UA (uA) | 5.834 | 5.348 | 6.483 |
+| QSTAGE_FC (fC) | 3.907 | 3.771 | 5.130 |
+| TFIXED_NS (ns) | 0.062 | 0.118 | -0.002 |
+| LATENCY_NS (ns) | 0.72 | 1.40 | 0.45 |
+| Trim code | 11 | 20 | 6 |
 
 Records too long for CI come from the model (`make model-records`): the frequency at all 32
 codes at each corner (plotted above) and over the supply and temperature grid. Over that grid

@@ -472,6 +472,77 @@ estimated wire loads; no layout exists yet.
   Left: a test_exit start near the hold cycle from initial conditions written by one run (not
   tried; snsave crashes), which would take test_exit from about 70 to about 30 CPU-minutes.
 
+- **CI time, fourth round (issues 12 and 13).** The clean-clone `.ci/run` of 3061be5, with the
+  model, the tester logic, its flow and both new faults, took 283.3 CPU-minutes and 43 min 20 s
+  on 8 cores (whole_circuit 95.9, hawburstclock 166.6, core 6.1, crossings 14.3), though
+  test_exit alone had come down by a third: the 18 runs that started at once on 8 cores cost
+  more CPU each than beside few others (burst 8.5 to 11.5 CPU-minutes a run against 6.4 to 9.1
+  at b11fe17, burst_close 14.2 to 15.3 against 11.7 to 12.4, trim_steps about 1.0 to 1.5 against
+  1.0 alone). Changes, each measured on its own bench (core extracted):
+  1. test_exit from one shared state (`benches/test_exit.py`): the deck `benches/test_exit.sp`
+     powers up, enters tester mode and writes every node's voltage (binary raw file) about 3.5
+     periods before the 32nd rise of a, then measures the period and d32; each of the six exits
+     starts from that state (`benches/test_exit_restart.sp`, the state as .ic lines, the
+     operating point holding the nodes and solving the devices' inner nodes) and its record is
+     the shared part up to the state and its own part after it. Against the run that went on
+     without the restart (typical, build/lead/ic), a's rises after the restart came 2.5 to 11 ps
+     from the continuing run's over 11 periods (5.73 ns each). The six exits gave the former
+     bench's pulses at the three corners (32 at -0.5, -0.3, -0.1 and +0.1 periods, 64 at +0.3
+     and +0.5), widths 0.989 to 1.005 (former 0.989 to 1.004), after-stop the same to two
+     digits. CPU a corner: 15.0 (typical), 16.9 (slow_cold) and 16.6 (fast_hot) CPU-minutes
+     with two runs at once, against 22.3 and 23.5 for the former two halves alone; the shared
+     part 4.2 to 4.6, an exit that stops at the hold cycle about 0.6, one that runs on to the
+     next about 4.1 to 5.0. Taken; one run a corner, no halves.
+  2. The trim search (`benches/trim_search.inc`) measures codes 0 and 31, then the code that
+     interpolation between them gives and its upper neighbour, and moves the pair a code at a
+     time until it brackets 160 MHz: on a ring whose frequency rises with the code this is the
+     binary search's code, in 4 transients where that took 6, and the trim bench needs codes 0
+     and 31 anyway. trim at the three corners and two crossings, drift at typical and fast_hot
+     and the model bench at the three corners: every code and figure the same to the last digit
+     printed; drift 47 s a run, the model bench's core search 36 to 46 s against 44 to 53.
+     Taken, with a test of a curved span (tests/test_trim_search.py).
+  3. rest_timer at reltol 1e-3 with a 50 ps largest step (the configuration's 1e-4 and 10 ps):
+     the margin moved by at most 0.005 at the three corners and four crossings, in about a third
+     of the time (32 s a run). Taken.
+  4. .ci/run gives whole_circuit three eighths of the cores (its six runs, test_exit's first),
+     hawburstclock the rest, core and crossings one each: about one run a core. Taken.
+  5. The trim window from the first rise after the enable in place of 12.2 ns (trim, drift and
+     the core search): 25% shorter transients, but frequencies moved by up to 0.09% (trim error
+     0.60% against 0.52% at slow_cold). Not taken.
+  6. trim_steps at a 70 ps step: the periods themselves move (against a 12 ps step, +8 ps at
+     35 ps and +26 ps at 70 ps, varying by about 1 ps from code to code), and a cubic crossing
+     in place of the linear one changed them by under 1 ps: the error is the integration's,
+     not the crossing's. Not taken.
+- **CPU by bench (issues 12 and 13, open: ci-time).** The clean-clone `.ci/run` of 66dc40e (the
+  changes above) took 235.7 CPU-minutes and 36 min 55 s on 8 cores, EXIT 0, every configuration
+  SIGNOFF PASS: whole_circuit 88.3 CPU-minutes in 30.8 minutes, hawburstclock 140.2 in 36.6,
+  core 2.8, crossings 4.0; the longest ngspice run 12.3 CPU-minutes. The command benches' CPU is
+  from their own logs in that run (each deck's CPU, as printed); the plain decks print none, and
+  their figures are from runs of one bench (`signoff sim`, a few runs at once, named).
+
+  | bench | runs in CI | CPU-min a run | CPU-min in all | source |
+  |---|---|---|---|---|
+  | test_exit | 3 | 16.4 (16.1 to 16.7) | 49.2 | CI of 66dc40e; 86 at b11fe17 in six halves |
+  | burst_close | 3 | 13.0 (12.5 to 13.2) | 38.9 | CI of 66dc40e |
+  | burst (three corners, 0.9 V) | 4 | 9.1 (8.0 to 9.7) | 36.6 | CI of 66dc40e |
+  | trim_steps | 63 | about 1.0 | about 60 | `signoff sim` at typical (21 runs), and one deck alone |
+  | drift | 18 | 0.8 | about 14 | `signoff sim` at typical and fast_hot, six runs at once |
+  | model, and its fault | 3 + 3 | 1.0 (0.9 to 1.1) | 6 | CI of 66dc40e |
+  | flow | 1 | 2.1 | 2.1 | `signoff sim`, the flow alone |
+  | tester, reset, the logic fault | 1 + 1 + 1 | under 0.1 | 0.1 | `signoff sim` |
+  | rest_timer (main, crossings) | 3 + 4 | 0.5 | 3.7 | `signoff sim`, three and four at once |
+  | trim (main, core, crossings), bias_resistor_half | 3 + 3 + 2 + 3 | about 0.7 | about 8 | CI of 66dc40e, sampled runs matched to run folders by their times |
+  | startup, jitter | 6, 1 | 0.1 to 0.4 | about 1.5 | CI of b11fe17 |
+  | all ngspice runs (sampled every 10 s) | 153 | | 219 | CI of 66dc40e |
+
+  What is left over the budget (220 CPU-minutes, 30 minutes): the 0.9 V burst (the stretch row
+  low_supply_burst) starts 25 minutes in, when signoff reaches its row near the end of the
+  locked rows, and runs alone for its last 8 minutes, with the planted faults after it; and a
+  whole-circuit burst still costs about 3 CPU-minutes, of which burst, burst_close and test_exit
+  hold about 40. Open levers: the burst and burst_close share their power-up and first burst
+  (the state technique of test_exit), and fewer runs than cores early on, which trades wall time
+  for CPU.
+
 - **CPU by bench (issue 12, open: ci-time).** "Before" is the clean-clone CI of c8b138f (each
   ngspice run's CPU sampled, design review R19); "after" the clean-clone `.ci/run` of b11fe17,
   each ngspice run's CPU sampled every 10 s (a run's CPU is its largest sample, so up to 10 s
