@@ -97,8 +97,8 @@ From the sweep. Every row met at every crossing: settle 1.02 to 1.47 us after a 
 
 These records are of the former bench, which ran the six exits in two transients from
 power-up. Since issue 13 the bench (`benches/test_exit.py`) runs the part that every exit shares
-once and starts each exit from its state (doc/failures.md, CI time, fourth round); no crossing
-has run it yet.
+once and starts each exit from its state (doc/failures.md, CI time, fourth round); at the
+crossings it has run at ss_res_bcs only (the table of runs since the record, below).
 
 From the sweep: two runs a crossing (half 1: exits at d32 - 0.5, - 0.1, + 0.3 periods; half 2:
 - 0.3, + 0.1, + 0.5), code 16.
@@ -203,6 +203,7 @@ record: the small cells' wire loads (R18), the rest timer (R17) and the unpadded
 | `signoff run signoff/crossings.toml` | 4e25145 | rest_timer_margin 2.81 (ss_res_bcs), 3.48 (ff_res_wcs), 3.37 (ff_cold_high), 4.02 (ff_cold_high with wcs passives); trim window 0.69 and 0.76% |
 | `signoff sim sweeps/bad_strobe.toml bad_strobe --corner typical,slow_cold,fast_hot` | 4e25145: runt, bouncing fall, slow ramp (15 ns), one run each | every shape gave one whole burst at every corner: 32 edges a phase, widths 0.977 to 1.050, after the stop 9.4e-6 of the supply at most, no stop |
 | burst and burst_close at ff_cold_high | 7cada08: circuit of the record, the benches trimmed on the core | ran through, latency 0.430 ns, gap 1447 ps |
+| `signoff sim sweeps/crossings.toml test_exit --corner ss_res_bcs` | 66dc40e: the bench from one shared state (issue 13) | ran through: 32 pulses a phase at the exits -0.5, -0.3, -0.1 and +0.1 periods, 64 at +0.3 and +0.5, widths 0.995 to 1.003, after the stops 1.8e-6 of the supply at most; 17.1 CPU-minutes |
 
 ## Earlier runs
 
