@@ -513,6 +513,14 @@ estimated wire loads; no layout exists yet.
      35 ps and +26 ps at 70 ps, varying by about 1 ps from code to code), and a cubic crossing
      in place of the linear one changed them by under 1 ps: the error is the integration's,
      not the crossing's. Not taken.
+  Failures met on the way:
+  - The state deck's first run stopped with 'no 32nd rise of a after the state was written':
+    an ngspice `stop when` stays set after its pause, so the first (time > 2.6 us) paused the
+    run again at every step after each resume. Fix: `delete all` after each pause, as the former
+    deck had.
+  - `make burst` wrote no plot: with `--at temp=27` signoff names the run folder
+    typical_temp_27.0_vdd_1.2, not the name the Makefile gave. Fix: the plot reads whichever
+    typical folder the run made, and fails unless there is exactly one.
 - **CPU by bench (issues 12 and 13, open: ci-time).** The clean-clone `.ci/run` of 66dc40e (the
   changes above) took 235.7 CPU-minutes and 36 min 55 s on 8 cores, EXIT 0, every configuration
   SIGNOFF PASS: whole_circuit 88.3 CPU-minutes in 30.8 minutes, hawburstclock 140.2 in 36.6,

@@ -92,12 +92,13 @@ cut by init. The fitted parameters and the trim code are printed beside them and
 
 | corner | trim code | error_pct | edges | IBASE_UA | ILSB_UA | IVDD_UA | QSTAGE_FC | TFIXED_NS | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 11 | 0.27 | 32 | 1.763 | 0.2220 | 5.834 | 3.907 | 0.0616 | 67 s |
-| slow_cold | 20 | 0.20 | 32 | 0.517 | 0.1742 | 5.348 | 3.771 | 0.1179 | 62 s |
-| fast_hot | 6 | 1.04 | 32 | 3.200 | 0.2806 | 6.483 | 5.130 | -0.0021 | 65 s |
+| typical | 11 | 0.27 | 32 | 1.763 | 0.2220 | 5.834 | 3.907 | 0.0616 | 61 s |
+| slow_cold | 20 | 0.20 | 32 | 0.517 | 0.1742 | 5.348 | 3.771 | 0.1179 | 68 s |
+| fast_hot | 6 | 1.04 | 32 | 3.200 | 0.2806 | 6.483 | 5.130 | -0.0021 | 54 s |
 
-CPU is that of `signoff sim signoff/hawburstclock.toml model --corner NAME` with the core's
-extraction, of which the trim search takes 44 to 53 s and the model points 9 to 14 s. The core's
+The table is from the CI run of 66dc40e (core extracted, hbc_phase schematic); CPU is the sum
+of the ngspice decks that the bench printed there, of which the trim search took 36 to 46 s and
+the model points 9 to 14 s in `signoff sim` runs of the bench. The core's
 frequency is taken from the ring's first period, which read 0.4 to 0.6% above the trim bench's
 later window at codes 0 and 31 at fast_hot, so the model's frequencies carry that offset.
 
@@ -121,8 +122,9 @@ the model with those parameters and writes, in `build/model-records/`:
 Each file's first line names the model, the runs its parameters came from and the commit.
 
 The drift terms are fitted on the four points that share the corner's supply or temperature, so
-the five other points of each grid check the form. In the run below the model met the core
-within 2% on those four points at every corner, but not at the grid's far corners, where the
+the five other points of each grid check the form. In `make model-records` at 66dc40e (core
+extracted), whose figures are below, the model met the core within 2% on those four points at
+every corner, but not at the grid's far corners, where the
 core's supply sensitivity depends on temperature and the model's separate supply and
 temperature terms cannot follow it.
 
