@@ -28,18 +28,15 @@ xdut en 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
 xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
-* Each transient ends at the 5th rise of a after 12.2 ns, the last crossing that its measure
-* needs (option autostop), so the run keeps the window's figures and skips the rest.
-ehalf supply_half 0 vsup_s 0 0.5
-.meas tran window_end when v(a)=v(supply_half) rise=5 td=12.2n
-.save v(a) v(b) v(supply_half)
+* Each transient ends at the last crossing that its measure needs, by breakpoints (stop when) in
+* the search and below, so the deck holds no .meas line.
+.save v(a)
 
 .control
 * reltol 1e-3 here (the configuration's 1e-4 elsewhere): the step stays at most 50 ps (the
 * transients' step). At typical, -40 C, 1.08 V (the worst point of typical) deviation_pct read
 * 8.97 against 9.06 at 1e-4, in less than half the CPU time (schematic).
 option reltol=1e-3
-option autostop
 * the corner's supply and temperature, kept for after the trim
 let vcorner = @vsup[dc]
 set tcorner = $temp
@@ -51,6 +48,7 @@ set trim_tstop = 60n
 set trim_tstep = 50p
 set trim_from = 12.2n
 set trim_vhigh = 1.2
+set trim_guess
 .include benches/trim_search.inc
 * back to the corner, the code held (code sources at the corner's supply)
 setplot const
@@ -68,7 +66,29 @@ alter vcode2 dc = $&vc2
 alter vcode3 dc = $&vc3
 alter vcode4 dc = $&vc4
 let vhalf = vcorner / 2
+
+* to the 5th rise after 12.2 ns
+delete all
+save a
+stop when time > 12.2n
 tran 50p 60n
+let k = 0
+while k < 5
+  if time[length(time) - 1] < 60n
+    if v(a)[length(time) - 1] > const.vhalf
+      delete all
+      stop when v(a) < $&const.vhalf
+      resume
+    end
+  end
+  if time[length(time) - 1] < 60n
+    delete all
+    stop when v(a) > $&const.vhalf
+    resume
+  end
+  let k = k + 1
+end
+delete all
 let tdrift = -1
 meas tran tdrift trig v(a) val=$&const.vhalf td=12.2n rise=1 targ v(a) val=$&const.vhalf td=12.2n rise=5
 if tdrift <= 0

@@ -1,7 +1,8 @@
 hawburstclock core trim: the code nearest 160 MHz at 1.2 V and 27 C, for the whole-circuit benches
 * The circuit, search and integration of benches/trim.sp (bias, DAC and ring of hbc_core loaded
 * by the phase block, ph1 and ph2 on 250 fF of MIM), each transient from the operating point with
-* the ring at rest, so that the code is the trim bench's own.
+* the ring at rest, so that the code is the trim bench's own. Codes 0 and 31 are measured over
+* their first period only (trim_guess), which only places the pair that the search measures.
 * benches/whole_circuit.py runs it before a whole-circuit bench and holds the code it prints.
 .include spice/hbc_core.spice
 
@@ -23,13 +24,10 @@ xdut en 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
 xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
-ehalf supply_half 0 vsup_s 0 0.5
-.meas tran window_end when v(a)=v(supply_half) rise=5 td=12.2n
-.save v(a) v(b) v(supply_half)
+.save v(a)
 
 .control
 option reltol=1e-3
-option autostop
 option temp=27
 alter vsup dc = 1.2
 alter ven pwl = [ 0 0 0.2n 0 0.3n 1.2 ]
@@ -38,6 +36,7 @@ set trim_tstop = 60n
 set trim_tstep = 50p
 set trim_from = 12.2n
 set trim_vhigh = 1.2
+set trim_guess
 .include benches/trim_search.inc
 setplot const
 let trim_core_code = trim_code
