@@ -98,7 +98,10 @@ From the sweep. Every row met at every crossing: settle 1.02 to 1.47 us after a 
 These records are of the former bench, which ran the six exits in two transients from
 power-up. Since issue 13 the bench (`benches/test_exit.py`) runs the part that every exit shares
 once and starts each exit from its state (doc/failures.md, CI time, fourth round); at the
-crossings it has run at ss_res_bcs only (the table of runs since the record, below).
+crossings it has run at ss_res_bcs only (the table of runs since the record, below). Since the
+fifth round the exit at +0.5 periods runs only to a check time two periods after the hold cycle
+and goes on as the exit at +0.3 periods where their states match there (every node within 50 mV,
+the phases' rises within 25 ps), which has not run at a crossing yet.
 
 From the sweep: two runs a crossing (half 1: exits at d32 - 0.5, - 0.1, + 0.3 periods; half 2:
 - 0.3, + 0.1, + 0.5), code 16.
