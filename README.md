@@ -31,7 +31,8 @@ or DLL. Each phase drives 250 fF.
   a pull-down beside stage 0's starve device, on only while start is set, unstarves the
   burst's first edge, and stage 0's NAND stack (1u) lets that first fall through quickly.
 - **hbc_phase**: ph1 = !a & b, ph2 = a & !b, two identical tapered drivers; cclk off a.
-- **hbc_counter** (16 x **hbc_dff**, hand-written SPICE): Johnson counter, 32 states.
+- **hbc_counter** (16 x **hbc_dff**, hand-written SPICE): Johnson counter, 32 states; one clock
+  inverse and one clear inverse drive all 16 flops (hbc_dff: d, clk, clkb, clr, clrn, q).
 - **hbc_rclk**: rclk = q0 & test, the tester's clock (ring / 32).
 
 Leaf cells are xschem schematics (`xschem/`); the levels above them (`spice/hbc_counter.spice`,

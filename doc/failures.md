@@ -204,6 +204,20 @@ estimated wire loads; no layout exists yet.
   8u/1.6u (trip up to 0.587 of VDD) ngspice stopped at 3.394 us on vdd as the input's output
   began to rise on the 15 ns ramp. Fix: 8u/2.4u (trip 0.51 to 0.54 of VDD).
 
+- **The counter's shared clock inverse slowed cclk (issue 12, fifth round).** The flops lost
+  their own clock inverters, clear inverter and qb inverter to one set of drivers in hbc_counter
+  (20 devices a flop in place of 28, 326 in the counter in place of 448). A first cut that also
+  gave each flop 2 fF of clock wiring inside the cell on clk and clkb, and a 1.4u output NMOS,
+  slowed cclk's rise at slow_cold from 217 to 287 ps, so q0 rose 63 ps later, the start
+  pull-down stayed on longer and the first ph2-to-ph1 gap fell from 839 to 797 ps (burst bench,
+  slow_cold). Fix: the in-cell clock wiring stays in the spine's stubs, as the former estimate
+  had it, the output NMOS is back at 0.9u and the clkb driver's PMOS is 4u. q0 then rises 518 ps
+  after a (515 before) and the gap is 837 ps. Neither estimate counts about 2 fF of clock wiring
+  a flop on each clock net inside the cell, which would slow cclk by about 50 ps at slow_cold
+  (scratch counter deck at slow_cold). The plan's 200 ps clock-to-q at slow_cold is missed by
+  the former flop and this one alike under the counter's real loads: q0 282 ps rising and 307
+  ps falling (former 282 and 365), the inner flops 216 and 259 (pending dff-clk_to_q).
+
 ## Whole-circuit benches
 
 - **`reset` undid the supply and the held code.** Cause: the burst bench altered the supply
