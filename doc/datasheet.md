@@ -112,7 +112,7 @@ low. The logic goes through the kit's stock OpenROAD flow on sg13g2_stdcell at a
 
 ## Characteristics
 
-Every figure below is from one run, `.ci/run` on a clean clone of commit 66dc40e with an empty
+Every figure below is from one run, `.ci/run` on a clean clone of commit b6169ae with an empty
 HOME, and each row names its source: "whole circuit" is the IP on transistors with the core
 (bias, DAC and ring) extracted from its layout and the other cells from their schematics with
 estimated wire loads, "core" the extracted core loaded by the phase block, "model" the
@@ -124,17 +124,17 @@ passives), and the trim rows run at 1.2 V and 27 C with each corner's process an
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | Rising edges a phase a strobe (burst_edges) | exactly 32 | 32 | 32 | 32 | whole circuit |
-| First and last pulse over the median width (burst_full_width) | 0.9 to 1.1 | 0.988 to 1.050 | 0.991 to 1.049 | 0.974 to 1.007 | whole circuit |
-| Highest excursion after the stop, of the supply (burst_after_stop) | at most 0.1 | 1.7e-6 | 3.4e-6 | 1.1e-5 | whole circuit |
+| First and last pulse over the median width (burst_full_width) | 0.9 to 1.1 | 0.986 to 1.051 | 0.992 to 1.050 | 0.975 to 1.008 | whole circuit |
+| Highest excursion after the stop, of the supply (burst_after_stop) | at most 0.1 | 1.9e-6 | 3.3e-6 | 9.7e-6 | whole circuit |
 | Strobe fall to the first ph1 rise (burst_latency) | at most 1.5 ns | 0.720 to 0.721 ns | 1.398 ns | 0.448 ns | whole circuit |
-| ph1 duty (phase1_duty) | 20 to 34% | 28.9 to 30.1% | 30.4 to 32.0% | 27.6 to 28.0% | whole circuit |
-| Gap between the phases' half-supply crossings (phase_gap) | at least 50 ps | 1074 ps | 835 to 839 ps | 1243 to 1244 ps | whole circuit |
-| Supply current at a 1 MHz strobe rate (supply_current) | at most 150 uA | 74.3 uA | | | whole circuit |
-| Strobes 260 ns apart, one inside a burst, one in the drain: edges, latency, widths | 32; 1.5 ns; 0.9 to 1.1 | 32; 0.719 to 0.721 ns; 0.987 to 1.050 | 32; 1.396 to 1.398 ns; 0.988 to 1.050 | 32; 0.448 ns; 0.974 to 1.008 | whole circuit |
-| Leaving tester mode at six points around the hold cycle: pulses modulo 32, widths | 0; 0.9 to 1.1 | 0; 0.992 to 1.005 | 0; 0.994 to 1.003 | 0; 0.989 to 1.003 | whole circuit |
+| ph1 duty (phase1_duty) | 20 to 34% | 28.8 to 30.2% | 30.5 to 32.1% | 27.6 to 28.0% | whole circuit |
+| Gap between the phases' half-supply crossings (phase_gap) | at least 50 ps | 1073 to 1077 ps | 837 to 843 ps | 1242 to 1244 ps | whole circuit |
+| Supply current at a 1 MHz strobe rate (supply_current) | at most 150 uA | 71.3 uA | | | whole circuit |
+| Strobes 260 ns apart, one inside a burst, one in the drain: edges, latency, widths | 32; 1.5 ns; 0.9 to 1.1 | 32; 0.719 to 0.721 ns; 0.986 to 1.051 | 32; 1.396 to 1.398 ns; 0.991 to 1.050 | 32; 0.448 ns; 0.975 to 1.008 | whole circuit |
+| Leaving tester mode at six points around the hold cycle: pulses modulo 32, widths | 0; 0.9 to 1.1 | 0; 0.994 to 1.007 | 0; 0.993 to 1.004 | 0; 0.988 to 1.004 | whole circuit |
 | Trim error at the best code (trim_window) | at most 2% | 0.70% (code 11) | 0.52% (code 20) | 0.21% (code 6) | core |
 | Code 0 below and code 31 above 160 MHz (trim_margin_low, trim_margin_high) | at least 5% each | 22.4%, 34.7% | 31.3%, 14.6% | 15.1%, 56.3% | core |
-| Deviation from 1.2 V and 27 C over 1.08 to 1.32 V and -40 to 85 C (drift) | at most 20% | 11.13% | 13.74% | 6.36% | core |
+| Deviation from 1.2 V and 27 C over 1.08 to 1.32 V and -40 to 85 C (drift) | at most 20% | 11.13% | 13.74% | 6.37% | core |
 | Code step over the nominal step (trim_step) | 0.4 to 2 | 0.90 to 1.11 | 0.89 to 1.12 | 0.94 to 1.05 | core |
 | The same over 20 mismatch samples (trim_step_mismatch) | 0.4 to 2 | 0.81 to 1.24 | 0.76 to 1.32 | 0.84 to 1.18 | core |
 | Bias settling after a 0.1 us supply ramp (bias_startup) | at most 5 us | 1.24 us | 1.32 us | 1.13 us | core |
@@ -172,7 +172,7 @@ the parameters, the fit and the records. IVDD in the fit is the supply's share o
 as `VDD * dI/dVDD`, which also holds the devices' own supply dependence, so it is larger than
 the share that the DAC draws from the supply alone.
 
-The fitted parameters of the CI run of 66dc40e (model bench, each corner at its own supply and
+The fitted parameters of the CI run of b6169ae (model bench, each corner at its own supply and
 temperature; LATENCY_NS is the burst bench's latency, set in the bench, not fitted):
 
 | Parameter | typical | slow_cold | fast_hot |

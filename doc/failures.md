@@ -565,6 +565,90 @@ estimated wire loads; no layout exists yet.
   (the state technique of test_exit), and fewer runs than cores early on, which trades wall time
   for CPU.
 
+- **CI time, fifth round (issues 12 and 13).** Aim: 220 CPU-minutes (200 before the model and
+  logic benches) and 30 minutes on 8 cores; the clean-clone run of 66dc40e took 235.7 and
+  36 min 55 s. Changes, each measured on its own bench (core extracted):
+  1. The counter's flops share their clock inverse, clear inverse and the one qb that is used
+     (hbc_counter's drivers; hbc_dff 20 devices in place of 28, the IP 701 MOS devices in place
+     of 823). The whole-circuit figures stayed within the measurement's accuracy at the three
+     corners (burst: latency the same to 0.01 ps, widths within 0.002, duty within 0.06 points,
+     gap within 3 ps; test_exit at typical and burst_close at slow_cold met, burst_close's gap 829.6 against 822.3 ps), and the supply
+     current fell by 3 uA (71.3 against 74.3 uA at typical). CPU, the former and the new
+     circuit side by side: a one-strobe burst at slow_cold 308.5 against 272.2 s, at 0.9 V
+     300.2 against 247.3 s, the two-strobe deck 584.6 against 504.0 s (about 3% more time
+     points, 17,572 against 17,083). burst_close at slow_cold took 823 s alone against 693 s in
+     the CI of 66dc40e, so that bench gained nothing measurable. Taken.
+  2. test_exit: the exit at +0.5 periods runs from the shared state only to a check time two
+     periods and six stage delays after the hold cycle's rise of a (between ph2's fall and
+     ph1's rise), and goes on as the exit at +0.3 periods when every one of the state's 512
+     nodes lies within 50 mV of that run's and the phases' rises up to then within 25 ps;
+     otherwise it runs on from its own state. Full runs of both exits from the CI's state at
+     typical and slow_cold put their nodes within 2 to 19 mV there (the trigger's floating stack
+     nodes carry the 19 mV), their rises 2.2 and 6.1 ps apart, while integration alone moves the
+     two rings up to 21 ps apart over the second cycle, and a latch that has not passed test's
+     fall differs by 186 mV. Figures: pulses the same (32 and 64), widths within 0.0022, the
+     exits before +0.3 the same to the last digit; CPU a corner 966 to 762 s (typical) and 984
+     to 780 s (slow_cold), the exit at +0.5 309 to 50 s. Taken.
+  3. The trim search (`benches/trim_search.inc`, `set trim_guess`): where codes 0 and 31 only
+     place the pair (drift, trim_core), they are measured over their first period, and every
+     transient ends at its last crossing; the pair is measured over the full window as before.
+     The lower code of the pair is measured first and walks down while it lies above 160 MHz.
+     The same code at typical, slow_cold, fast_hot, ss_res_bcs and ff_cold_high; frequencies
+     within 0.007%; drift's worst 13.7392 to 13.7367%, its largest move 0.011 points. CPU:
+     trim_core over those five corners 288 to 146 s, drift at typical and slow_cold (12 runs)
+     899 to 507 s; the trim bench 4 transients in place of 5, its figures the same. Taken.
+  4. The operating point of each code (trim_steps, about 0.15 s of a 2.2 s code): direct Newton,
+     a larger iteration limit, source stepping, other gmin settings and nodesets on the bias
+     nodes took as many iterations or more (spice3 gmin stepping with 9 steps: 6% fewer, 0.4% of
+     a run). Not taken; trim_steps is unchanged.
+  5. .ci/run with hawburstclock on every core and whole_circuit's six runs at once at nice 19
+     (to fill the cores that hawburstclock leaves idle): the clean-clone run of f19fc40 (1 to 3)
+     took 248.4 CPU-minutes and 34 min 57 s, EXIT 0, four SIGNOFF PASS. The niced runs waited
+     about 19 minutes for cores and then ran past the rest, and with up to 16 runs on 8 cores
+     every run cost more: test_exit's shared part 300 to 340 s against 255 to 272, burst_close
+     800 to 838 s, the 0.9 V burst 550 s against 428, trim_steps 1.38 minutes a run against
+     1.14 (wall). Not taken: .ci/run keeps no more runs than cores (hawburstclock five eighths,
+     whole_circuit three eighths, core and crossings after whole_circuit on its cores).
+  Failures met on the way (benches):
+  - A chain of `stop when` on the measured node stopped at time 0 where the test's stand-in
+    started at half supply. Fix: the stand-in starts high, and the search stops with an error
+    when the node starts below half supply.
+  - `delete all` also drops the deck's .save lists, so ngspice saved every node. Fix: the
+    search saves its node again before each transient.
+  - ngspice writes a vector's value into a tran line with six digits, so the +0.5 exit's run
+    ended 0.1 ps before the check time and the state's time check failed. Fix: the run is given
+    1 ns more and stopped at the check time by a ramp source's step.
+- **CPU by bench (fifth round, open: ci-time).** The clean-clone `.ci/run` of b6169ae (1 to 4,
+  with no more runs than cores: hawburstclock 5 workers, whole_circuit 3, then core and
+  crossings on whole_circuit's cores) took 220.6 CPU-minutes and 36 min 6 s on 8 cores, EXIT 0,
+  every configuration SIGNOFF PASS: hawburstclock 139.8 CPU-minutes in 35.6 minutes (its rows
+  32.0 minutes, its faults 3.6), whole_circuit 72.9 in 25.3, core 3.0, crossings 4.4; the
+  longest ngspice run 12.6 CPU-minutes, all ngspice runs (sampled every 10 s) 201.2. Command
+  benches from their own logs (each deck's CPU as printed); plain decks from their run folders'
+  times (one run a core, so wall time is close to CPU time).
+
+  | bench | runs in CI | CPU-min a run | CPU-min in all | 66dc40e, in all | figures against 66dc40e |
+  |---|---|---|---|---|---|
+  | test_exit | 3 | 11.7 (11.0 to 12.1) | 35.2 | 49.2 | pulses the same; widths 0.988 to 1.007 (0.989 to 1.006) |
+  | burst_close | 3 | 12.5 (12.0 to 13.1) | 37.5 | 38.9 | latency the same to 0.1 ps; widths up to 1.0507 (1.0503) |
+  | burst (three corners, 0.9 V) | 4 | 8.7 (7.7 to 9.1) | 34.9 | 36.6 | latency within 0.01 ps; widths up to 1.0509 (1.0495); gap 837.0 ps (834.9); iavg 71.3 uA (74.3) |
+  | trim_steps | 63 | 1.20 (run folders) | 75.8 | about 60 to 72 | the same ratios to the last digit printed |
+  | drift | 18 | 0.68 (run folders) | 12.3 | about 14 to 18 | worst 13.737% (13.739) |
+  | model | 3 | 0.66 | 2.0 | 3.1 | the same to the last digit printed |
+  | trim, startup, flow, rest_timer, jitter | 3, 6, 1, 3, 1 | | 10.4 | about 10 | the same |
+  | faults (hawburstclock) | 3 | | about 4.3 (3.6 minutes of wall time, each fault's runs one after another) | about 5 | all caught |
+  | core.toml, crossings.toml | | | 7.4 | 6.8 | the same |
+
+  What is left over the budget (220 CPU-minutes with the model and logic benches, 200 before
+  them, and 30 minutes): the locked rows' queue in hawburstclock. Its runs before the 0.9 V
+  burst (three bursts, trim, drift, 63 trim_steps runs, start-up, model, flow) are about 123
+  CPU-minutes and end 24.6 minutes in on five workers; the 0.9 V burst (the stretch row
+  low_supply_burst, near the end of the locked rows) then runs 7.8 minutes, and the faults,
+  which signoff starts only after the rows, 3.6 more. whole_circuit ends 11 minutes earlier. A
+  30-minute run needs that queue about 30 CPU-minutes shorter, most of it from trim_steps
+  (1.2 CPU-minutes a run, 97% device evaluation at its 35 ps step); giving hawburstclock more
+  workers takes them from whole_circuit, whose six runs of 11 to 13 minutes need three.
+
 - **CPU by bench (issue 12, open: ci-time).** "Before" is the clean-clone CI of c8b138f (each
   ngspice run's CPU sampled, design review R19); "after" the clean-clone `.ci/run` of b11fe17,
   each ngspice run's CPU sampled every 10 s (a run's CPU is its largest sample, so up to 10 s

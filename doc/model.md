@@ -92,13 +92,14 @@ cut by init. The fitted parameters and the trim code are printed beside them and
 
 | corner | trim code | error_pct | edges | IBASE_UA | ILSB_UA | IVDD_UA | QSTAGE_FC | TFIXED_NS | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 11 | 0.27 | 32 | 1.763 | 0.2220 | 5.834 | 3.907 | 0.0616 | 61 s |
-| slow_cold | 20 | 0.20 | 32 | 0.517 | 0.1742 | 5.348 | 3.771 | 0.1179 | 68 s |
-| fast_hot | 6 | 1.04 | 32 | 3.200 | 0.2806 | 6.483 | 5.130 | -0.0021 | 54 s |
+| typical | 11 | 0.27 | 32 | 1.763 | 0.2220 | 5.834 | 3.907 | 0.0616 | 42 s |
+| slow_cold | 20 | 0.20 | 32 | 0.517 | 0.1742 | 5.348 | 3.771 | 0.1179 | 39 s |
+| fast_hot | 6 | 1.04 | 32 | 3.200 | 0.2806 | 6.483 | 5.130 | -0.0021 | 36 s |
 
-The table is from the CI run of 66dc40e (core extracted, hbc_phase schematic); CPU is the sum
-of the ngspice decks that the bench printed there, of which the trim search took 36 to 46 s and
-the model points 9 to 14 s in `signoff sim` runs of the bench. The core's
+The table is from the CI run of b6169ae (core extracted, hbc_phase schematic); CPU is the sum
+of the ngspice decks that the bench printed there, of which the trim search (codes 0 and 31 over
+one period since the fifth round of CI time) took 24 to 26 s and the model points 12 to 19 s.
+The fitted figures are those of the CI run of 66dc40e to the last digit. The core's
 frequency is taken from the ring's first period, which read 0.4 to 0.6% above the trim bench's
 later window at codes 0 and 31 at fast_hot, so the model's frequencies carry that offset.
 
