@@ -135,7 +135,7 @@ verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure i
 ```
 make burst    # sets up (pip packages, xschem netlists) and runs the main job: one trimmed
               # burst at the typical corner and 1.2 V, its figures, and build/burst_typical.png
-              # (4 min 39 s with the benches of 66dc40e, alone on the machine)
+              # (5 min 37 s and 6 min 4 s in two runs at b6169ae alone on the machine)
 make test     # the project's tests (measurement code, trim search, model fit, logic benches,
               # flow report reading, antenna report reading, the symbol's netlist)
 ```

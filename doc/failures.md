@@ -214,7 +214,7 @@ estimated wire loads; no layout exists yet.
   had it, the output NMOS is back at 0.9u and the clkb driver's PMOS is 4u. q0 then rises 518 ps
   after a (515 before) and the gap is 837 ps. Neither estimate counts about 2 fF of clock wiring
   a flop on each clock net inside the cell, which would slow cclk by about 50 ps at slow_cold
-  (scratch counter deck at slow_cold). The plan's 200 ps clock-to-q at slow_cold is missed by
+  (scratch counter deck at slow_cold, schematic cells). The plan's 200 ps clock-to-q at slow_cold is missed by
   the former flop and this one alike under the counter's real loads: q0 282 ps rising and 307
   ps falling (former 282 and 365), the inner flops 216 and 259 (pending dff-clk_to_q).
 
