@@ -210,7 +210,7 @@ estimated wire loads; no layout exists yet.
   gave each flop 2 fF of clock wiring inside the cell on clk and clkb, and a 1.4u output NMOS,
   slowed cclk's rise at slow_cold from 217 to 287 ps, so q0 rose 63 ps later, the start
   pull-down stayed on longer and the first ph2-to-ph1 gap fell from 839 to 797 ps (burst bench,
-  slow_cold). Fix: the in-cell clock wiring stays in the spine's stubs, as the former estimate
+  slow_cold, core extracted). Fix: the in-cell clock wiring stays in the spine's stubs, as the former estimate
   had it, the output NMOS is back at 0.9u and the clkb driver's PMOS is 4u. q0 then rises 518 ps
   after a (515 before) and the gap is 837 ps. Neither estimate counts about 2 fF of clock wiring
   a flop on each clock net inside the cell, which would slow cclk by about 50 ps at slow_cold
@@ -588,7 +588,9 @@ estimated wire loads; no layout exists yet.
      two rings up to 21 ps apart over the second cycle, and a latch that has not passed test's
      fall differs by 186 mV. Figures: pulses the same (32 and 64), widths within 0.0022, the
      exits before +0.3 the same to the last digit; CPU a corner 966 to 762 s (typical) and 984
-     to 780 s (slow_cold), the exit at +0.5 309 to 50 s. Taken.
+     to 780 s (slow_cold), the exit at +0.5 309 to 50 s. Taken. In the CI run of b6169ae the
+     two exits joined at all three corners: largest difference 7.2 mV (typical), 6.9 mV
+     (slow_cold) and 23.2 mV (fast_hot, on a ring node), rises 1.4, 7.0 and 3.9 ps apart.
   3. The trim search (`benches/trim_search.inc`, `set trim_guess`): where codes 0 and 31 only
      place the pair (drift, trim_core), they are measured over their first period, and every
      transient ends at its last crossing; the pair is measured over the full window as before.
