@@ -24,14 +24,13 @@ The log says which, with the largest differences.
 import math
 import os
 import re
-import struct
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import burst_measure  # noqa: E402
 import whole_circuit  # noqa: E402
-from whole_circuit import BenchError  # noqa: E402
+from whole_circuit import BenchError, initial_conditions, last_point  # noqa: E402
 
 SHARES = (-0.5, -0.3, -0.1, 0.1, 0.3, 0.5)
 TEST_ON = 2.5e-6
@@ -60,44 +59,6 @@ def printed(text, name):
     if not value > 0:
         raise BenchError(f"the log printed {name} = {values[0]}")
     return value
-
-
-def last_point(path):
-    """(names, values) of the last point of an ngspice binary raw file with real data."""
-    try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise BenchError(f"{path} is not a binary raw file")
-    header = data[:marker].decode(errors="replace")
-    try:
-        count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
-        points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
-    except TypeError:
-        raise BenchError(f"{path}: the header gives no number of variables or points") from None
-    if "Flags: real" not in header:
-        raise BenchError(f"{path} holds no real data")
-    listing = header.split("Variables:\n", 1)[-1].splitlines()
-    names = [line.split()[1] for line in listing if len(line.split()) >= 3][:count]
-    if len(names) != count or names[0] != "time":
-        raise BenchError(f"{path}: {len(names)} variables listed, not {count}, or the first is not time")
-    start = marker + len(b"Binary:\n")
-    if points < 1 or len(data) != start + 8 * count * points:
-        raise BenchError(f"{path}: {len(data) - start} bytes of data for {points} points of {count} variables")
-    values = struct.unpack(f"<{count}d", data[start + 8 * count * (points - 1):])
-    return names, list(values)
-
-
-def initial_conditions(names, values, nodes=None):
-    """.ic lines for every circuit node (the devices' inner nodes, named with '#', left to the
-    operating point), or for those of nodes only."""
-    lines = [f".ic {name}={value:.12g}" for name, value in zip(names, values)
-             if name.startswith("v(") and "#" not in name and (nodes is None or name in nodes)]
-    if not lines:
-        raise BenchError("the state holds no node voltage")
-    return lines
 
 
 def state_difference(first, second, nodes, time):

@@ -8,12 +8,17 @@ reads it from its `.param trim_code=-1` line, which is given the code. Both deck
 the corner's model lines ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST), with the deck's
 includes expanded and its own copies of those cells left out, as signoff does for a plain deck.
 Each log is printed whole, so that signoff reads the figures and any ngspice error from it.
+
+With --restart the deck runs twice: at `.param stage=1` it writes every node's voltage at its
+end to state.raw, and at stage=2 it runs again with those voltages as .ic lines, so that a part of
+a record (a burst at a small time step, say) starts from a state that an earlier transient reached.
 """
 
 import argparse
 import os
 import re
 import resource
+import struct
 import subprocess
 import sys
 from pathlib import Path
@@ -117,6 +122,44 @@ def core_code(text):
     return int(code)
 
 
+def last_point(path):
+    """(names, values) of the last point of an ngspice binary raw file with real data."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    try:
+        count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
+        points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
+    except TypeError:
+        raise BenchError(f"{path}: the header gives no number of variables or points") from None
+    if "Flags: real" not in header:
+        raise BenchError(f"{path} holds no real data")
+    listing = header.split("Variables:\n", 1)[-1].splitlines()
+    names = [line.split()[1] for line in listing if len(line.split()) >= 3][:count]
+    if len(names) != count or names[0] != "time":
+        raise BenchError(f"{path}: {len(names)} variables listed, not {count}, or the first is not time")
+    start = marker + len(b"Binary:\n")
+    if points < 1 or len(data) != start + 8 * count * points:
+        raise BenchError(f"{path}: {len(data) - start} bytes of data for {points} points of {count} variables")
+    values = struct.unpack(f"<{count}d", data[start + 8 * count * (points - 1):])
+    return names, list(values)
+
+
+def initial_conditions(names, values, nodes=None):
+    """.ic lines for every circuit node (the devices' inner nodes, named with '#', left to the
+    operating point), or for those of nodes only."""
+    lines = [f".ic {name}={value:.12g}" for name, value in zip(names, values)
+             if name.startswith("v(") and "#" not in name and (nodes is None or name in nodes)]
+    if not lines:
+        raise BenchError("the state holds no node voltage")
+    return lines
+
+
 def simulate(text, folder, name):
     """Run a deck with ngspice in folder; the log's text. Fails on an ngspice error or exit code."""
     deck, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
@@ -141,6 +184,8 @@ def main(argv=None):
     parser.add_argument("deck", help="the whole-circuit bench, a plain ngspice deck")
     parser.add_argument("--trim", action="store_true", help="search the code on the core first and hold it")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="give a `.param NAME=...` line of the deck this value")
+    parser.add_argument("--restart", action="store_true",
+                        help="run the deck at stage=1, which writes its state (state.raw), then at stage=2 from that state")
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
@@ -160,7 +205,16 @@ def main(argv=None):
         if args.trim:
             trim = simulate(compose(root / "benches/trim_core.sp", root, **setting), needed["DIR"], "trim_core")
             params["trim_code"] = core_code(trim)
-        simulate(compose(root / args.deck, root, params=params, **setting), needed["DIR"], "run")
+        if args.restart:
+            folder = Path(needed["DIR"])
+            simulate(compose(root / args.deck, root, params=params | {"stage": 1}, **setting), folder, "state")
+            names, values = last_point(folder / "state.raw")
+            (folder / "state.inc").write_text("\n".join(initial_conditions(names, values)) + "\n")
+            (folder / "state.raw").unlink()
+            deck = compose(root / args.deck, root, params=params | {"stage": 2}, **setting)
+            simulate(deck.replace("\n.end\n", "\n.include state.inc\n.end\n"), folder, "run")
+        else:
+            simulate(compose(root / args.deck, root, params=params, **setting), needed["DIR"], "run")
     except BenchError as error:
         print(f"Error: whole_circuit: {error}")
         return 1

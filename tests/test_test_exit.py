@@ -1,58 +1,14 @@
-"""Tests of benches/test_exit.py: the state's raw file, its .ic lines, the stitched record."""
+"""Tests of benches/test_exit.py: the state's comparison, the stitched and joined records."""
 
 import os
-import struct
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import test_exit as te  # noqa: E402
+from test_whole_circuit import raw  # noqa: E402
 from whole_circuit import BenchError  # noqa: E402
-
-
-def raw(path, names, rows, points=None, flags="real"):
-    header = ["Title: state", "Plotname: Transient Analysis", f"Flags: {flags}",
-              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    data = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
-    return path
-
-
-NAMES = ["time", "v(xdut.a)", "v(n.xm1.nsg13_lv_nmos#gp)", "i(vsup)", "v(vsrc)"]
-
-
-def test_last_point_reads_the_last_row_not_the_first(tmp_path):
-    path = raw(tmp_path / "s.raw", NAMES, [[1e-9, 0.1, 0.2, -1e-6, 1.2], [2e-9, 1.1, 0.3, -2e-6, 1.19]])
-    names, values = te.last_point(path)
-    assert names == NAMES
-    assert values == [2e-9, 1.1, 0.3, -2e-6, 1.19]
-
-
-@pytest.mark.parametrize("damage", ["short", "points", "complex", "marker"])
-def test_last_point_fails_on_a_garbled_file(tmp_path, damage):
-    rows = [[1e-9, 0.1, 0.2, -1e-6, 1.2], [2e-9, 1.1, 0.3, -2e-6, 1.19]]
-    path = raw(tmp_path / "s.raw", NAMES, rows, points=3 if damage == "points" else None,
-               flags="complex" if damage == "complex" else "real")
-    if damage == "short":
-        path.write_bytes(path.read_bytes()[:-3])
-    if damage == "marker":
-        path.write_bytes(path.read_bytes().replace(b"Binary:\n", b"Values:\n"))
-    with pytest.raises(BenchError):
-        te.last_point(path)
-
-
-def test_last_point_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(BenchError):
-        te.last_point(tmp_path / "none.raw")
-
-
-def test_initial_conditions_hold_circuit_nodes_only():
-    lines = te.initial_conditions(NAMES, [2e-9, 1.1, 0.3, -2e-6, 1.19])
-    assert lines == [".ic v(xdut.a)=1.1", ".ic v(vsrc)=1.19"]
-    with pytest.raises(BenchError):
-        te.initial_conditions(["time", "i(vsup)"], [0.0, 1.0])
 
 
 def test_stitched_joins_the_shared_run_and_the_shifted_exit():

@@ -1,7 +1,9 @@
-"""Tests of benches/whole_circuit.py: deck composition and the core trim's code."""
+"""Tests of benches/whole_circuit.py: deck composition, the core trim's code, a state's raw file and its .ic lines."""
 
 import os
+import struct
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -70,3 +72,88 @@ def test_errors_finds_ngspice_failures_and_not_figures():
     assert wc.errors(log) == ["Error: no burst after the first strobe", "doAnalyses: TRAN:  Timestep too small; time = 3e-06"]
     assert wc.errors("trim_error_pct = 0.5\nNote: Starting dynamic gmin stepping\n") == []
     assert wc.errors("PPerror: syntax error\nedges = 32\n") == ["PPerror: syntax error"]
+
+
+def raw(path, names, rows, points=None, flags="real"):
+    header = ["Title: state", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    data = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+    return path
+
+
+NAMES = ["time", "v(xdut.a)", "v(n.xm1.nsg13_lv_nmos#gp)", "i(vsup)", "v(vsrc)"]
+
+
+def test_last_point_reads_the_last_row_not_the_first(tmp_path):
+    path = raw(tmp_path / "s.raw", NAMES, [[1e-9, 0.1, 0.2, -1e-6, 1.2], [2e-9, 1.1, 0.3, -2e-6, 1.19]])
+    names, values = wc.last_point(path)
+    assert names == NAMES
+    assert values == [2e-9, 1.1, 0.3, -2e-6, 1.19]
+
+
+@pytest.mark.parametrize("damage", ["short", "points", "complex", "marker"])
+def test_last_point_fails_on_a_garbled_file(tmp_path, damage):
+    rows = [[1e-9, 0.1, 0.2, -1e-6, 1.2], [2e-9, 1.1, 0.3, -2e-6, 1.19]]
+    path = raw(tmp_path / "s.raw", NAMES, rows, points=3 if damage == "points" else None,
+               flags="complex" if damage == "complex" else "real")
+    if damage == "short":
+        path.write_bytes(path.read_bytes()[:-3])
+    if damage == "marker":
+        path.write_bytes(path.read_bytes().replace(b"Binary:\n", b"Values:\n"))
+    with pytest.raises(wc.BenchError):
+        wc.last_point(path)
+
+
+def test_last_point_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(wc.BenchError):
+        wc.last_point(tmp_path / "none.raw")
+
+
+def test_initial_conditions_hold_circuit_nodes_only():
+    lines = wc.initial_conditions(NAMES, [2e-9, 1.1, 0.3, -2e-6, 1.19])
+    assert lines == [".ic v(xdut.a)=1.1", ".ic v(vsrc)=1.19"]
+    with pytest.raises(wc.BenchError):
+        wc.initial_conditions(["time", "i(vsup)"], [0.0, 1.0])
+
+
+@pytest.fixture
+def staged(project, monkeypatch):
+    """The project's bench with a stage parameter, run as a command bench by a stand-in for ngspice
+    that writes a state at stage 1 (unless told not to) and keeps each deck it is given."""
+    write(project / "benches/bench.sp", "bench title\n.include benches/fixture.inc\n.param stage=1\n.control\nrun\n.endc\n.end\n")
+    folder = project / "run"
+    folder.mkdir()
+    for name, value in (("HEADER", "header.spice"), ("NETLIST", str(project / "cells.spice")), ("DIR", str(folder))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setenv("PDK_ROOT", str(project))
+    write(project / wc.STDCELLS, "* standard cells\n")
+    monkeypatch.chdir(project)
+    decks = {}
+
+    def simulate(text, where, name):
+        decks[name] = text
+        if ".param stage=1" in text.splitlines() and not decks.get("no state"):
+            raw(Path(where) / "state.raw", NAMES, [[1e-9, 0.1, 0.2, -1e-6, 1.2], [2.49e-6, 1.08, 0.3, -2e-6, 1.08]])
+        return ""
+
+    monkeypatch.setattr(wc, "simulate", simulate)
+    return folder, decks
+
+
+def test_restart_runs_stage_2_from_the_last_point_of_stage_1(staged):
+    folder, decks = staged
+    assert wc.main(["benches/bench.sp", "--restart"]) == 0
+    assert ".param stage=1" in decks["state"].splitlines() and ".include state.inc" not in decks["state"]
+    lines = decks["run"].splitlines()
+    assert ".param stage=2" in lines and lines[-2:] == [".include state.inc", ".end"]
+    assert (folder / "state.inc").read_text() == ".ic v(xdut.a)=1.08\n.ic v(vsrc)=1.08\n"
+    assert not (folder / "state.raw").exists()
+
+
+def test_restart_fails_without_a_state(staged):
+    folder, decks = staged
+    decks["no state"] = True
+    assert wc.main(["benches/bench.sp", "--restart"]) == 1
+    assert "run" not in decks and not (folder / "state.inc").exists()
