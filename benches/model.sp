@@ -21,7 +21,7 @@ xbc3 code3 code3_s VDD 0 sg13g2_buf_1
 xbc2 code2 code2_s VDD 0 sg13g2_buf_1
 xbc1 code1 code1_s VDD 0 sg13g2_buf_1
 xbc0 code0 code0_s VDD 0 sg13g2_buf_1
-xdut en 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
+xdut en 0 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
 xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1

@@ -25,9 +25,9 @@ xbst start_n start_n_s VDD 0 sg13g2_buf_1
 * the slowest corner)
 vtest test_s 0 pwl(0 0 20n 0 20.1n {vdd} 150n {vdd} 150.1n 0)
 xbtest test test_s VDD 0 sg13g2_buf_1
-xctrl q0 q0 start_n test a b run en VDD 0 hbc_ctrl
-* code 0: the slowest ring; start = 0 (no burst start here)
-xdut en 0 0 0 0 0 0 a b VDD 0 hbc_core
+xctrl q0 q0 start_n test a b run idle en VDD 0 hbc_ctrl
+* code 0: the slowest ring; start = idle = 0 (no burst start here)
+xdut en 0 0 0 0 0 0 0 a b VDD 0 hbc_core
 xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1
 xcph2 ph2 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1

@@ -29,8 +29,8 @@ xbc3 code3 0 VDD 0 sg13g2_buf_1
 xbc2 code2 0 VDD 0 sg13g2_buf_1
 xbc1 code1 0 VDD 0 sg13g2_buf_1
 xbc0 code0 0 VDD 0 sg13g2_buf_1
-* start = 0: the ring runs free here, its start pull-down off (it acts only on a burst's first edge).
-xdut en 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
+* start = idle = 0: the ring runs free here, its start pull-down off (it acts only on a burst's first edge).
+xdut en 0 0 code4 code3 code2 code1 code0 a b VDD 0 hbc_core
 * a and b load: the phase block, each phase on 250 fF of kit MIM (12.85u x 12.85u)
 xph a b ph1 ph2 cclk VDD 0 hbc_phase
 xcph1 ph1 0 cap_cmim w=12.85e-6 l=12.85e-6 m=1

@@ -3,10 +3,11 @@ hawburstclock: design review
 
 Each finding of the design reviews has a row: the reviews of the plan (R1 to R9 and the two
 cases of the second plan review, P1 and P2), of the first landing (R10 to R15) and of the drawn
-core (R16 to R21). A state names the run that gave it. "Extracted" means that hbc_core (bias,
-DAC, ring) was simulated from Magic's extraction of its layout and the other cells from their
-xschem netlists with estimated wire loads. Longer accounts of the failures met are in
-``doc/failures.md``, and the runs at the crossings and under mismatch in ``doc/crossings.md``.
+core (R16 to R21), and a fault reported after them (I20). A state names the run that gave it.
+"Extracted" means that hbc_core (bias, DAC, ring) was simulated from Magic's extraction of its
+layout and the other cells from their xschem netlists with estimated wire loads. Longer accounts
+of the failures met are in ``doc/failures.md``, and the runs at the crossings and under mismatch
+in ``doc/crossings.md``.
 
 Severity: high where a binding row or the landing itself fails, medium where a figure loses its
 margin or a failure can hide, low where only the record is wrong.
@@ -171,3 +172,9 @@ margin or a failure can hide, low where only the record is wrong.
      - Wire loads on the small cells' nodes (R18); the strobe source without its 20 ps corners.
      - Bench bad_strobe (runt, bouncing fall, slow ramp) in ``make crossings`` (``sweeps/bad_strobe.toml``); every whole-circuit bench with the plain strobe.
      - Met at 4e25145: the bad-strobe bench gave one whole burst for every shape at typical, slow_cold and fast_hot (``doc/crossings.md``); which change cured the review's stop is not shown.
+   * - I20
+     - First ph1 pulse 34.02% at ss, wcs passives, 1.08 V, 85 C: start cleared after stage 0's second fall began.
+     - high
+     - idle = !run cuts the start pull-down off.
+     - Row crossing_phase1_duty, 10 ps step.
+     - Met (signoff sim, extracted, 10 ps step): 32.91%.

@@ -22,7 +22,7 @@
 #   hbc_ring  seven stages in a row (PMOS over NMOS), placed 0 6 1 5 2 4 3 so that each stage
 #             drives the next over one or two slots (no long return wire); stages 1..6 are
 #             identical slots, stage 0 holds the NAND's second input and the start pull-down
-#             too; every tap buffer sits alike in its slot (equal tap wiring).
+#             pair too; every tap buffer sits alike in its slot (equal tap wiring).
 # Substrate: a p-tap strip under every NMOS run (N+ areas at most a few um from a tie; LU.b asks
 # 20 um) and an n-tap strip inside every PMOS run's NWell.
 
@@ -421,7 +421,7 @@ proc caprow {ycur caps} {
 
 # ---------------------------------------------------------------- the core's spines
 # Metal4 columns left of the leaves, one for each port of hbc_core and each net between leaves.
-set spinenets {VDD VSS nbias vbn vbp en start code4 code3 code2 code1 code0 a b}
+set spinenets {VDD VSS nbias vbn vbp en start code4 code3 code2 code1 code0 a b idle}
 set i 0
 foreach net $spinenets {set spinex($net) [g [expr {-1.5 - 0.6 * $i}]]; incr i}
 
@@ -534,11 +534,12 @@ array set ydac [array get spiney]
 # that a column's gates meet in Metal1 across the gap and its drains in Metal2. Seven equal
 # stage slots in the order 0 6 1 5 2 4 3 (stage k drives stage k+1 one or two slots away, N6
 # returns to stage 0 from the next slot). A slot's columns: inverter (stage 0: NAND input N6),
-# NAND input en (stage 0 only), starve pair, start pull-down (stage 0 only), first and second
-# tap buffer; stages 1..6 leave out stage 0's two extra columns, so their slots are identical
-# and narrower (shorter ring-node tracks), and every tap buffer sits alike in its slot. Ring
-# nodes, taps, vbp and en run on Metal3 tracks over the PMOS row (0.8 um pitch; vbp one free
-# track away from the rest), vbn, start and sn0 over the NMOS row; VDD above and VSS below.
+# NAND input en (stage 0 only), starve pair, start pull-down pair idle over start (stage 0 only,
+# two columns linked in Metal1), first and second tap buffer; stages 1..6 leave out stage 0's
+# three extra columns, so their slots are identical and narrower (shorter ring-node tracks), and
+# every tap buffer sits alike in its slot. Ring nodes, taps, vbp and en run on Metal3 tracks
+# over the PMOS row (0.8 um pitch; vbp one free track away from the rest), vbn, start, idle and
+# sn0 over the NMOS row; VDD above and VSS below.
 # Extracted (typical, this layout): 3.4 to 6.1 fF of wiring on each ring node N0..N6.
 proc ringslot {k} {
     set km [expr {($k + 6) % 7}]
@@ -547,22 +548,24 @@ proc ringslot {k} {
     if {$k == 0} {
         set c1 {{XMPB0 0.6 0.13 N0 N6 sp0} {XMNB0 1 0.13 N0 N6 x0}}
         set c2 {{XMPA0 0.6 0.13 N0 en sp0} {XMNA0 1 0.13 x0 en sn0}}
-        set c4 {{} {XMNF0 1 0.13 sn0 start VSS}}
+        set c4 {{} {XMNG0 2 0.13 sn0 idle sf0}}
+        set c5 {{} {XMNF0 2 0.13 sf0 start VSS}}
     } else {
         set c1 [list [list XMP$k 0.6 0.13 N$k N$km sp$k] [list XMN$k 0.3 0.13 N$k N$km sn$k]]
         set c2 {{} {}}
         set c4 {{} {}}
+        set c5 {{} {}}
     }
     set c3 [list [list XMPS$k 3.1 0.5 sp$k vbp VDD] [list XMNS$k 1.54 0.5 sn$k vbn VSS]]
-    set c5 [list [list XMT1P$k 0.3 0.13 t$k N$k VDD] [list XMT1N$k 0.15 0.13 t$k N$k VSS]]
-    set c6 [list [list XMT2P$k 1 0.13 $o t$k VDD] [list XMT2N$k 0.5 0.13 $o t$k VSS]]
-    return [list $c1 $c2 $c3 $c4 $c5 $c6]
+    set c6 [list [list XMT1P$k 0.3 0.13 t$k N$k VDD] [list XMT1N$k 0.15 0.13 t$k N$k VSS]]
+    set c7 [list [list XMT2P$k 1 0.13 $o t$k VDD] [list XMT2N$k 0.5 0.13 $o t$k VSS]]
+    return [list $c1 $c2 $c3 $c4 $c5 $c6 $c7]
 }
 # Adjacent source/drain pairs joined by a Metal1 link at mid-diffusion: {row name S name D}.
 # Stage 0's other sp0 and sn0 terminals reach their nets on tracks.
 proc ringlinks {k} {
     if {$k == 0} {
-        return {{p XMPA0 S XMPS0 D} {n XMNB0 S XMNA0 D} {n XMNA0 S XMNS0 D}}
+        return {{p XMPA0 S XMPS0 D} {n XMNB0 S XMNA0 D} {n XMNA0 S XMNS0 D} {n XMNG0 S XMNF0 D}}
     }
     return [list [list p XMP$k S XMPS$k D] [list n XMN$k S XMNS$k D]]
 }
@@ -574,7 +577,7 @@ proc ringleaf {cell order caps} {
     set gate_dy 0.5        ;# NMOS top to PMOS bottom
     # make every device once, learn column widths (the same in every slot)
     set slots {}
-    set colw {0 0 0 0 0 0}
+    set colw {0 0 0 0 0 0 0}
     foreach k $order {
         set cols [ringslot $k]
         set made {}
@@ -717,8 +720,8 @@ proc ringleaf {cell order caps} {
                     lassign [dict get $pos $name $ln] tx ty
                     if {$net eq "VDD"} {lappend up [list VDD $tx $ty 0.3]; continue}
                     if {$net eq "VSS"} {lappend dn [list VSS $tx $ty 0.3]; continue}
-                    # a net that stays on its link needs no track (sp1..6, sn1..6, x0)
-                    if {[dict exists $linked $name.$ln] && ![string match {s?0} $net]} continue
+                    # a net that stays on its link needs no track (sp1..6, sn1..6, x0, sf0)
+                    if {[dict exists $linked $name.$ln] && ![string match {s[np]0} $net]} continue
                     if {[dict exists $linked $name.$ln] && $net eq "sn0" && $name ne "XMNA0"} continue
                     if {[dict exists $linked $name.$ln] && $net eq "sp0" && $name ne "XMPA0"} continue
                     set tx [g $tx]
@@ -804,7 +807,7 @@ set leaves [list hbc_bias $hbias [array get ybias] hbc_dac $hdac [array get ydac
 # labelled on the spines' tops.
 load hbc_core
 set ::curcell hbc_core
-set ports {en start code4 code3 code2 code1 code0 a b VDD VSS}
+set ports {en start idle code4 code3 code2 code1 code0 a b VDD VSS}
 set yoff 0.0
 set spans [dict create]
 foreach {leafcell h ylist} $leaves {
@@ -838,16 +841,17 @@ foreach {leafcell h ylist} $leaves {
 }
 set ytopall $yoff
 
-# en and start reach only gates inside the core (stage 0's NAND input and its start
-# pull-down): the kit's antenna diode on each, above the ring. Each diode's terminal drops on
-# Metal2 to its own Metal3 track to its spine, and its n-tap ring in Metal1 to a VDD track.
-# en's diode sits right of the spines and start's left of them, so that the two tracks do not
-# run side by side (start is set while en rises).
+# en, start and idle reach only gates inside the core (stage 0's NAND input and its start
+# pull-down pair): the kit's antenna diode on each, above the ring. Each diode's terminal drops
+# on Metal2 to its own Metal3 track to its spine, and its n-tap ring in Metal1 to a VDD track.
+# en's diode sits right of the spines, start's and idle's left of them, so that en's and
+# start's tracks do not run side by side (start is set while en rises); idle's track shares
+# en's level, left of the spines.
 set xleft [expr {$spinex([lindex $spinenets end]) - 4.0}]
 set yvdd [g [expr {$ytopall + 2.6}]]
 set ydio [expr {$ytopall + 3.4}]
 set vddx {}
-foreach net {en start} xdio [list 2.0 $xleft] dy {1.0 1.8} {
+foreach net {en start idle} xdio [list 2.0 $xleft [expr {$xleft - 3.0}]] dy {1.0 1.8 1.0} {
     set yt [g [expr {$ytopall + $dy}]]
     lassign [make XDA_$net dpantenna [diodeparams]] - - wd ht lab
     place XDA_$net $xdio $ydio

@@ -29,6 +29,7 @@ C {iopin.sym} -300 -280 0 0 {name=p4 lab=test}
 C {iopin.sym} -300 -240 0 0 {name=p5 lab=a}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=b}
 C {iopin.sym} -300 -160 0 0 {name=p7 lab=run}
+C {iopin.sym} -400 -160 0 0 {name=p11 lab=idle}
 C {iopin.sym} -300 -120 0 0 {name=p8 lab=en}
 C {iopin.sym} -300 -80 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -40 0 0 {name=p10 lab=VSS}
@@ -353,3 +354,18 @@ C {lab_pin.sym} 1200 930 0 0 {name=l214 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 900 0 0 {name=C24 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 1400 870 0 0 {name=l215 lab=t1}
 C {lab_pin.sym} 1400 930 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MP22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 0 {name=l221 lab=VDD}
+C {lab_pin.sym} 3580 0 0 0 {name=l222 lab=run}
+C {lab_pin.sym} 3620 0 0 0 {name=l223 lab=VDD}
+C {lab_pin.sym} 3620 30 0 0 {name=l224 lab=idle}
+T {idle = !run, for the ring's start pull-down: a copy of run_n that keeps run_n's stop edge light; its rise at the burst's end is not timed} 3640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=MN21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 170 0 0 {name=l225 lab=idle}
+C {lab_pin.sym} 3580 200 0 0 {name=l226 lab=run}
+C {lab_pin.sym} 3620 230 0 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 3620 200 0 0 {name=l228 lab=VSS}
+T {idle falls as run rises and cuts the start pull-down off before ring stage 0 falls again (1.0 to 1.9 ns ahead at the corners): 1u into about 17 fF of wiring to the core and MNG0's gate} 3640 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 870 0 0 {name=l229 lab=idle}
+C {lab_pin.sym} 1600 930 0 0 {name=l230 lab=VSS}

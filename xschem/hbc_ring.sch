@@ -13,6 +13,7 @@ a stage edge, 8 to 16 uA. Twice the first cut's 1.55u and 0.77u: drawn, each rin
 at half speed (extracted f0 60.9 MHz, f31 110 MHz at typical; doc/failures.md).} -500 -760 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -500 0 0 {name=p1 lab=en}
 C {iopin.sym} -500 -530 0 0 {name=p8 lab=start}
+C {iopin.sym} -500 -560 0 0 {name=p9 lab=idle}
 C {iopin.sym} -500 -470 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -500 -440 0 0 {name=p3 lab=vbp}
 C {iopin.sym} -500 -410 0 0 {name=p4 lab=a}
@@ -44,10 +45,14 @@ C {lab_pin.sym} -20 -90 0 0 {name=l0p lab=en}
 C {lab_pin.sym} 20 -90 0 0 {name=l0q lab=VSS}
 C {lab_pin.sym} 20 -60 0 0 {name=l0r lab=sn0}
 T {NAND stack MNB0, MNA0 1u (was 0.3u): the burst's first N0 fall runs through both and the start pull-down, unstarved; at 0.3u that stack set most of en to a (latency 1.49 ns at slow_cold, extracted; 1.29 ns at 1u). In the running ring the starve device MNS0 still sets the current.} -300 60 0 0 0.2 0.2 {}
-T {start pull-down: on only while start is set (strobe to the first a-rise), so the burst's first N0 fall is not starved; the first ph1 pulse still spans four starved stages. 1u/0.13u: several times the starve device} -300 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -30 0 0 {name=MNF0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start pull-down MNF0 under MNG0 (idle = !run): on from the strobe until the counter leaves its hold state, one gate after q0, so that only the burst's first N0 fall runs unstarved. start alone clears a latch later, after stage 0's second fall has begun at ss, 1.08 V, 85 C (first period 6.47 ns against 6.69, first ph1 duty 34.0%). MNG0 on sn0, so that off it adds only its drain there; 2u each: the former 1u device's resistance} -300 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -90 0 0 {name=MNG0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -90 0 0 {name=l0gg lab=idle}
+C {lab_pin.sym} -180 -120 0 0 {name=l0gd lab=sn0}
+C {lab_pin.sym} -180 -90 0 0 {name=l0gb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -30 0 0 {name=MNF0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -30 0 0 {name=l0ff lab=start}
-C {lab_pin.sym} -180 -60 0 0 {name=l0fd lab=sn0}
+C {lab_pin.sym} -180 -60 0 0 {name=l0fd lab=sf0}
 C {lab_pin.sym} -180 -30 0 0 {name=l0fb lab=VSS}
 C {lab_pin.sym} -180 0 0 0 {name=l0fs lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MNS0 l=0.5u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -63,6 +68,9 @@ C {lab_pin.sym} 80 -150 0 0 {name=l0y lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 80 -90 0 0 {name=CX0 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 80 -120 0 0 {name=l0z lab=x0}
 C {lab_pin.sym} 80 -60 0 0 {name=l0aa lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -300 -60 0 0 {name=CSF0 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} -300 -90 0 0 {name=l0fc lab=sf0}
+C {lab_pin.sym} -300 -30 0 0 {name=l0fe lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 140 -30 0 0 {name=CSN0 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 140 -60 0 0 {name=l0ab lab=sn0}
 C {lab_pin.sym} 140 0 0 0 {name=l0ac lab=VSS}
@@ -424,11 +432,14 @@ C {lab_pin.sym} 1240 360 0 0 {name=lt6r lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1340 330 0 0 {name=CO6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1340 300 0 0 {name=lt6s lab=o6}
 C {lab_pin.sym} 1340 360 0 0 {name=lt6t lab=VSS}
-T {Antenna diodes: en and start reach only gates inside the core: the kit's dpantenna (to its own NWell
-on VDD) on each; the drawn core places these two beside the port spines above the ring.} -300 520 0 0 0.2 0.2 {}
+T {Antenna diodes: en, start and idle reach only gates inside the core: the kit's dpantenna (to its own NWell
+on VDD) on each; the drawn core places them beside the port spines above the ring.} -300 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/dpantenna.sym} -200 620 0 0 {name=DA_en model=dpantenna l=0.45u w=0.45u spiceprefix=X}
 C {lab_pin.sym} -200 650 0 0 {name=ldaena lab=en}
 C {lab_pin.sym} -200 590 0 0 {name=ldaenb lab=VDD}
 C {sg13g2_pr/dpantenna.sym} -100 620 0 0 {name=DA_start model=dpantenna l=0.45u w=0.45u spiceprefix=X}
 C {lab_pin.sym} -100 650 0 0 {name=ldasta lab=start}
 C {lab_pin.sym} -100 590 0 0 {name=ldastb lab=VDD}
+C {sg13g2_pr/dpantenna.sym} 0 620 0 0 {name=DA_idle model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {lab_pin.sym} 0 650 0 0 {name=ldaida lab=idle}
+C {lab_pin.sym} 0 590 0 0 {name=ldaidb lab=VDD}

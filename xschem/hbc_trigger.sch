@@ -222,13 +222,13 @@ C {lab_pin.sym} 2420 -30 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l130 lab=start_n}
 C {lab_pin.sym} 2420 30 0 0 {name=l131 lab=start}
 C {lab_pin.sym} 2420 0 0 0 {name=l132 lab=VDD}
-T {start = !start_n: one gate to the hold, faster than armed's two-gate clear; 5u, as start drives the ring's start pull-down (XMNF0, 1u) and about 15 fF of wire, and must rise with en (0.3u: start rose 100 ps after en at slow_cold and stage 0's first fall waited on it, 96 ps of latency)} 2440 -60 0 0 0.2 0.2 {}
+T {start = !start_n: one gate to the hold, faster than armed's two-gate clear; 5u, as start drives the ring's start pull-down (XMNF0, 2u) and about 15 fF of wire, and must rise with en (0.3u: start rose 100 ps after en at slow_cold and stage 0's first fall waited on it, 96 ps of latency)} 2440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MN17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 0 {name=l133 lab=start}
 C {lab_pin.sym} 2380 200 0 0 {name=l134 lab=start_n}
 C {lab_pin.sym} 2420 230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 2420 200 0 0 {name=l136 lab=VSS}
-T {pair to MP17: 0.5u, start falls soon after run rises, well before stage 0 falls again} 2440 250 0 0 0.2 0.2 {}
+T {pair to MP17: 0.5u; start's fall is not timed, since idle (hbc_ctrl) turns the ring's start pull-down off first} 2440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l137 lab=sb}
 C {lab_pin.sym} 0 730 0 0 {name=l138 lab=VSS}

@@ -21,15 +21,16 @@ or DLL. Each phase drives 250 fF.
 
 - **hbc_trigger**: input stage near VDD/2, an armed set-reset latch (armed while the strobe is
   high and the IP idle), a start latch that the strobe's fall sets and run clears.
-- **hbc_ctrl**: run = q0 | q15; en = NAND3(start_n, run_n, test_n), test through a latch open
-  only at rest or in the ph2 window; the rest term is an RC timer (rhigh into MIM) on a and b
-  both high.
+- **hbc_ctrl**: run = q0 | q15, idle = !run; en = NAND3(start_n, run_n, test_n), test through
+  a latch open only at rest or in the ph2 window; the rest term is an RC timer (rhigh into MIM)
+  on a and b both high.
 - **hbc_bias**: weak-inversion beta-multiplier on kit rsil (I = n VT ln K / R), with start-up.
 - **hbc_dac**: 5-bit binary NMOS trim units, base current and a VDD-proportional share, the
   ring's vbn and vbp.
 - **hbc_ring**: starved NAND and six starved inverters; a = N0, b = N4 through equal tap buffers;
-  a pull-down beside stage 0's starve device, on only while start is set, unstarves the
-  burst's first edge, and stage 0's NAND stack (1u) lets that first fall through quickly.
+  a pull-down pair beside stage 0's starve device, on while start and idle are both high (from
+  the strobe until the counter leaves its hold state), unstarves the burst's first edge alone,
+  and stage 0's NAND stack (1u) lets that first fall through quickly.
 - **hbc_phase**: ph1 = !a & b, ph2 = a & !b, two identical tapered drivers; cclk off a.
 - **hbc_counter** (16 x **hbc_dff**, hand-written SPICE): Johnson counter, 32 states; one clock
   inverse and one clear inverse drive all 16 flops (hbc_dff: d, clk, clkb, clr, clrn, q).

@@ -218,6 +218,42 @@ estimated wire loads; no layout exists yet.
   the former flop and this one alike under the counter's real loads: q0 282 ps rising and 307
   ps falling (former 282 and 365), the inner flops 216 and 259 (pending dff-clk_to_q).
 
+- **First ph1 pulse over 34% at ss with wcs passives, 1.08 V and 85 C (issue 20).** Cause: start,
+  which unstarves ring stage 0's first fall, is cleared through the counter (a, cclk, q0, run),
+  the start latch (k, start_n) and start's own 0.5u inverter, 2.7 ns after a's first rise there,
+  while stage 0 begins its second fall 2.2 ns after it (N6 rises). That fall ran through the start
+  pull-down too: first period 6.47 ns against 6.69 steady, first ph1 duty 34.017% at code 20
+  (benches/burst_fine.sp at a 10 ps step, signoff sim, core extracted). slow_cold had the same
+  late start (0.33 ns after N6 rose) but a steady duty of 30.5%, which left room (32.09% first),
+  and the crossings sweep ran 1.08 V and 85 C with typical passives only. Attempts, on one-strobe burst decks of that
+  run's netlists (the extracted core's netlist edited, the burst bench's own step, which reads
+  the duty about 0.3 points high: 34.315% before) at that corner, with the latency at slow_cold
+  (1.398 ns before):
+  1. start = NOR(start_n, run) in the trigger: first duty 32.70%, start off 0.75 ns before N6
+     rises, but latency +11 ps, as start now rises through two PMOS in series; with 6u over 20u
+     or 30u and run's driver 2u or 3u, +6 to +7 ps. Not taken (over a tenth of latency-margin's
+     48 ps).
+  2. A run_n-gated NMOS below the start pull-down, run_n carrying the wire to the core: 33.22%,
+     latency +16 ps; start still high at the second fall, the node between the two took sn0's
+     charge. Not taken.
+  3. The run_n device on sn0 (3u), the start device below it (1.5u), run_n's pull-down 1u:
+     32.94%, latency -3 ps, but the stop edge's margin (en's fall before N6 rises) fell from 1.07
+     to 0.76 ns, as run_n carried the core's wire. Not taken.
+  4. The same on idle = !run, an inverter of its own in hbc_ctrl: 32.95%, latency -2 ps, stop
+     margin 1.06 ns; the 3u drain on sn0 made the steady period 0.3 to 0.7% shorter.
+  5. 2u over 2u: 32.88%, latency -2 ps (typical -2, fast_hot 0 ps), the steady period 0.2 to
+     0.4% shorter. Taken, and drawn: the pair in two columns of stage 0's slot joined by a Metal1
+     link, idle on a spine of its own with the kit's antenna diode (DRC 0, LVS match, antenna 0,
+     `signoff run signoff/core.toml`).
+  Result (signoff sim, core extracted): first ph1 duty 32.914% at ss with wcs passives, 1.08 V
+  and 85 C (10 ps step; first period 6.73 ns against 6.69), idle falling 1.01 ns before N6 rises
+  there (1.15, 1.53 and 1.93 ns at slow_cold, typical and fast_hot); burst_latency 1.398 /
+  0.719 / 0.448 ns at slow_cold / typical / fast_hot (1.398 / 0.721 / 0.448 before);
+  phase1_duty up to 31.91 / 30.37 / 28.11% (32.09 / 30.15 / 27.97); the 0.9 V burst's latency
+  1.674 ns (1.674). The first pulse is still about 4% wider than the steady ones, so at ss,
+  1.08 V and 85 C with typical passives (code 14) it reads 33.04% on the burst bench's step,
+  now the highest of the crossings (doc/crossings.md).
+
 ## Whole-circuit benches
 
 - **`reset` undid the supply and the held code.** Cause: the burst bench altered the supply
