@@ -112,8 +112,9 @@ it; the bias pair (1:8) as 18 equal units interdigitated with end dummies, its r
 25 strips with a dummy strip at each end, the DAC's rppd as 20 strips; the seven ring stages in
 equal slots of one row pair, every tap buffer alike in its slot; nbias on the track next to
 each DAC row with a VSS track beside it as a shield; substrate ties along every device run.
-The nets that reach only gates inside the core (code0 to code4, en, start) carry the kit's
-dpantenna diode: one on each code track where it enters its DAC row, one each on en and start.
+The nets that reach only gates inside the core (code0 to code4, en, start, idle) carry the kit's
+dpantenna diode: one on each code track where it enters its DAC row, one each on en, start and
+idle.
 Every configuration lists hbc_core in place of its three leaves and simulates it from Magic's
 extraction (`parasitics = "c"`); `signoff/core.toml` (kind analog) judges it alone: DRC in the
 kit's KLayout deck, LVS by Magic and netgen, the trim row on the extracted core, and the kit's

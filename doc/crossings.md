@@ -208,6 +208,26 @@ record: the small cells' wire loads (R18), the rest timer (R17) and the unpadded
 | burst and burst_close at ff_cold_high | 7cada08: circuit of the record, the benches trimmed on the core | ran through, latency 0.430 ns, gap 1447 ps |
 | `signoff sim sweeps/crossings.toml test_exit --corner ss_res_bcs` | 66dc40e: the bench from one shared state (issue 13) | ran through: 32 pulses a phase at the exits -0.5, -0.3, -0.1 and +0.1 periods, 64 at +0.3 and +0.5, widths 0.995 to 1.003, after the stops 1.8e-6 of the supply at most; 17.1 CPU-minutes |
 
+## The first ph1 pulse at ss, 1.08 V, 85 C (issue 20)
+
+Single runs by `signoff sim` (core extracted, other cells schematic). 2d1c392 is the circuit
+before the start pull-down was gated by idle, 11c4cdb the circuit with it. `burst_fine` is the
+burst from its settled state at a held step (signoff/crossings.toml, corner ss_hot_low_wcs: ss
+with wcs passives, 1.08 V, 85 C, code 20); the sweep's burst bench runs at its own step, which
+reads the first pulse's duty about 0.3 points high.
+
+| run | circuit and bench | result |
+|---|---|---|
+| `signoff sim signoff/crossings.toml burst_fine --corner ss_hot_low_wcs -D burst_tmax=20p` (and 10p, 5p) | 2d1c392 | first ph1 duty 34.032 / 34.017 / 34.024% at 20 / 10 / 5 ps, first period 6.465 ns against 6.69 steady, latency 1.277 / 1.274 / 1.272 ns |
+| the same at 10 ps and 5 ps | 11c4cdb | first ph1 duty 32.914 / 32.923%, first period 6.727 ns against 6.69, latency 1.272 / 1.270 ns, gap 795 ps |
+| `signoff sim sweeps/crossings.toml burst -j 6` | 11c4cdb, two strobes | every row met at the six crossings: duty up to 33.04% (ss_hot_low, typical passives, code 14; 33.77% on 2d1c392's netlists, one strobe), latency 0.450 to 1.352 ns (ss_cold), widths 0.973 to 1.046, gaps 795 ps or more |
+| burst_fine on 4 fixed-seed mismatch samples at ss_hot_low_wcs (a scratch configuration with `samples = 4`) | 11c4cdb | first ph1 duty 33.02, 33.79, 33.16 and 33.40% (codes 21, 22, 19, 21), latency 1.252 to 1.287 ns |
+
+The first pulse is still about 4% wider than the steady ones (the unstarved first fall of a),
+and mismatch raises the steady duty too, so one of the four samples comes within 0.21 points of
+the limit. Issue 20 reports 34.16 and 34.07% on two samples before the fix, at a 50 ps
+step.
+
 ## Earlier runs
 
 - **705cc3c** (before ring stage 0's NAND stack was widened), the same two commands, stopped when

@@ -42,13 +42,14 @@ bus.
 
 While strobe is high and no burst runs, the trigger arms. The strobe's fall then sets the start
 latch, which enables the ring through one NAND3 (en). The first ring stage falls without its
-current starving, so the first phase-1 pulse rises one stage delay and a driver after en.
-Phase 1 is decoded as `!a & b` from two ring taps four stages apart and phase 2 as `a & !b`, so
-each phase is high for 4 of the 14 stage delays of a period (28.6%) and the gaps between them
-are 3 stage delays, whatever the code. The counter clocks on the ring's tap a. After its first
-clock the run signal holds the ring and clears the start latch, and the 32nd clock returns the
-counter to its hold state, which stops the ring before another pulse can begin. The last phase-2
-pulse completes, and the ring drains to rest within 7 stage delays.
+current starving, so the first phase-1 pulse rises one stage delay and a driver after en. Phase
+1 is decoded as `!a & b` from two ring taps four stages apart and phase 2 as `a & !b`, so each
+phase is high for 4 of the 14 stage delays of a period (28.6%) and the gaps between them are 3
+stage delays, whatever the code. The counter clocks on the ring's tap a. After its first clock
+the run signal holds the ring, turns the first stage's unstarved pull-down off (through idle,
+one gate later) and clears the start latch, and the 32nd clock returns the counter to its hold
+state, which stops the ring before another pulse can begin. The last phase-2 pulse completes,
+and the ring drains to rest within 7 stage delays.
 
 A strobe that falls during a burst is ignored. One that falls while the ring drains starts a
 full burst up to 7 stage delays late, and a strobe held low or bouncing starts one burst only.
