@@ -29,21 +29,21 @@ margin or a failure can hide, low where only the record is wrong.
      - Weak-inversion beta-multiplier on rsil; Ilsb about 3% of the code-0 current.
      - Rows trim_window, trim_margin_low, trim_margin_high; crossing_trim_* in
        ``signoff/crossings.toml``; core_trim_window in ``signoff/core.toml``.
-     - Met (CI run of b6169ae): window 0.70 / 0.52 / 0.21% at typical / slow_cold / fast_hot, margins 14.6% or more; crossings 0.63 and 0.83%, margins 16.2% or more.
+     - Met (CI run of 11c4cdb): window 0.56 / 0.43 / 0.01% at typical / slow_cold / fast_hot, margins 14.7% or more; crossings 0.54 and 0.64%, margins 16.2% or more.
    * - R2
      - Drift at 1.08 V and the hot or cold end: a 1.111 supply term times an 8% temperature
        share reaches 1.20.
      - medium
      - (1 + supply)(1 + temperature) at most 1.15, with a VDD-proportional share of about 15%.
      - Row drift at its 18 points a corner.
-     - Met (CI run of b6169ae): worst deviation 11.13 / 13.74 / 6.37%.
+     - Met (CI run of 11c4cdb): worst deviation 11.18 / 13.80 / 6.37%.
    * - R3
      - Latency at slow_cold with a 1 ns strobe edge: 1.6 to 1.8 ns in the plan.
      - high
      - Input near VDD/2, armed latch, en as one NAND3, start pull-down on ring stage 0, its NAND
        stack 1u.
      - Row burst_latency; the burst bench prints the latency's parts.
-     - Row met (CI run of b11fe17): 0.721 / 1.398 / 0.448 ns; the 10% margin is missed at slow_cold with the R18 loads (see R18).
+     - Row met (CI run of 11c4cdb): 0.719 / 1.398 / 0.448 ns; the 10% margin is missed at slow_cold with the R18 loads (see R18).
    * - R4
      - Leaving tester mode late in an a-high phase cuts a pulse and restarts the counter.
      - high
@@ -56,14 +56,14 @@ margin or a failure can hide, low where only the record is wrong.
      - Strobes at least 260 ns apart (limits of use); closer ones are ignored or late.
      - Bench burst_close, rows burst_close_edges, burst_close_latency,
        burst_close_full_width.
-     - Met (CI run of b6169ae): 32 whole pulses a phase for each accepted strobe, widths 0.975 to 1.051, latency up to 1.398 ns.
+     - Met (CI run of 11c4cdb): 32 whole pulses a phase for each accepted strobe, widths 0.972 to 1.045, latency up to 1.398 ns.
    * - R6
      - The trim search ran before init, from an operating point with the counter unknown, and
        a failed measure kept its old value.
      - high
      - Every transient starts with init and the ring at rest; a failed measure stops the deck.
      - ``tests/test_trim_search.py``, ``tests/test_burst_measure.py``; the decks' Error lines.
-     - Met (CI run of b6169ae): make test passed (140 tests); the code is searched on the core from operating points, the whole circuit starts from power-up with init held.
+     - Met (CI run of 11c4cdb): make test passed (142 tests); the code is searched on the core from operating points, the whole circuit starts from power-up with init held.
    * - R7
      - The core benches alone took 42 minutes on 8 cores in the plan.
      - medium
@@ -75,34 +75,34 @@ margin or a failure can hide, low where only the record is wrong.
      - medium
      - Units sized for sigma(step) at most 0.15 at slow_cold.
      - Row trim_step_mismatch, 20 samples at three corners.
-     - Met (CI run of b6169ae): step ratios 0.81 to 1.24 / 0.76 to 1.32 / 0.84 to 1.18 over 20 samples.
+     - Met (CI run of 11c4cdb): step ratios 0.77 to 1.25 / 0.69 to 1.31 / 0.82 to 1.19 over 20 samples (0.81 to 1.24 / 0.76 to 1.32 / 0.84 to 1.18 at b6169ae, whose core held one MOS device fewer, so that the samples are other draws).
    * - R9
      - The current budget summed to 87 uA, not 70.
      - low
      - Budget corrected.
      - Row supply_current.
-     - Met (CI run of b6169ae): 71.3 uA at typical (74.3 before the counter's shared drivers, at 66dc40e).
+     - Met (CI run of 11c4cdb): 71.5 uA at typical (74.3 before the counter's shared drivers, at 66dc40e).
    * - P1
      - A dead bias multiplier hides behind the supply share: both start-up rows pass with the
        ring at a third of its frequency.
      - medium
      - The startup bench reports the multiplier's current alone and the final ring current.
      - Rows bias_startup, bias_started, bias_final_match.
-     - Met (CI run of b6169ae): settle 1.32 us at most, started current 2.75 uA at least, final match within 3.3e-6%.
+     - Met (CI run of 11c4cdb): settle 1.32 us at most, started current 2.75 uA at least, final match within 2.8e-6%.
    * - P2
      - A fixed supply share narrows the span to 1.40: code 0 above 160 MHz at ss with bcs
        resistors.
      - high
      - Ilsb set against the whole code-0 current.
      - ``signoff/crossings.toml``, rows crossing_trim_*.
-     - Met (CI run of b6169ae): code-0 margin 16.2% at ss with res bcs.
+     - Met (CI run of 11c4cdb): code-0 margin 16.2% at ss with res bcs.
    * - R10
      - test_exit never left tester mode where the counter passes its hold state.
      - high
      - Six exits from -0.5 to +0.5 periods around the 32nd rise of a.
      - Bench test_exit, rows test_exit_whole_bursts, test_exit_full_width,
        test_exit_after_stop.
-     - Met (CI run of b6169ae): 32 pulses a phase at the exits -0.5, -0.3, -0.1 and +0.1 periods and 64 at +0.3 and +0.5 at each corner, widths 0.988 to 1.007, after the stops at most 9.6e-6 of the supply; the six exits start from one shared state, and the exit at +0.5 goes on as the one at +0.3 once their states match two periods after the hold cycle (``doc/failures.md``, CI time, fourth and fifth rounds).
+     - Met (CI run of 11c4cdb): 32 pulses a phase at the exits -0.5, -0.3, -0.1 and +0.1 periods and 64 at +0.3 and +0.5 at each corner, widths 0.990 to 1.006, after the stops at most 9.6e-6 of the supply; the six exits start from one shared state, and the exit at +0.5 goes on as the one at +0.3 once their states match two periods after the hold cycle (``doc/failures.md``, CI time, fourth and fifth rounds).
    * - R11
      - The test_exit post step reported only the last run.
      - medium
@@ -126,7 +126,7 @@ margin or a failure can hide, low where only the record is wrong.
      - low
      - Figures re-run from the committed benches, each naming its run.
      - The README table against CI's ``spec/table.md``.
-     - Met: the README's results and the datasheet's table are from the CI run of b6169ae, each naming it.
+     - Met: the README's results and the datasheet's table are from the CI run of 11c4cdb, each naming it.
    * - R15
      - The whole-circuit benches stopped ('timestep too small') at corners away from CI's.
      - high
@@ -136,29 +136,29 @@ margin or a failure can hide, low where only the record is wrong.
    * - R16
      - Code lines of the drawn core reach only gates: antenna ratio near 900 against 200.
      - medium
-     - The kit's dpantenna on each code track where it enters its DAC row, and on en and start (22 diodes); dantenna stalled ngspice.
+     - The kit's dpantenna on each code track where it enters its DAC row, and on en, start and idle (23 diodes); dantenna stalled ngspice.
      - Bench antenna in ``signoff/core.toml`` (the kit's antenna deck, ``layout/antenna.py``), row core_antenna at most 0; ``tests/test_antenna.py``.
-     - Met (CI run of b6169ae): core_antenna 0.
+     - Met (CI run of 11c4cdb): core_antenna 0.
    * - R17
      - Rest timer margin 1.25 at ff, 1.32 V, -40 C and 1.12 there with wcs passives.
      - medium
      - The timer is an RC of kit passives (rhigh, about 200 kohm, into 30 fF of MIM through a 0.6u switch); 0.5 fF nodes after it carry wire loads.
      - Rows rest_timer_margin and crossing_rest_timer_margin, the latter at ff, 1.32 V, -40 C with typical and with wcs passives; test_exit at ss with res and cap bcs.
-     - Met (CI run of b6169ae): rest_timer_margin 3.25 / 4.88 / 1.98 at typical / slow_cold / fast_hot, 2.81 to 4.01 at the four crossings (3.36 at ff, 1.32 V, -40 C and 4.01 there with wcs passives); test_exit ran through at ss with res and cap bcs at 4e25145 (``doc/crossings.md``).
+     - Met (CI run of 11c4cdb): rest_timer_margin 3.28 / 4.90 / 1.99 at typical / slow_cold / fast_hot, 2.83 to 4.02 at the five crossings (3.37 at ff, 1.32 V, -40 C and 4.02 there with wcs passives); test_exit ran through at ss with res and cap bcs at 4e25145 (``doc/crossings.md``).
    * - R18
      - The small cells' wire loads are below the drawn core's: with realistic loads the
        slow_cold latency reaches 1.493 ns, the 10% margin gone.
      - high
      - Loads by classes of the extraction, written in each cell; trigger, en, start and decode resized for them.
      - Row burst_latency at slow_cold; ``make mismatch``.
-     - Row met (CI run of b6169ae): burst_latency 1.398 ns at slow_cold; the 10% margin (1.35 ns) missed after three rounds of attempts (pending latency-margin).
+     - Row met (CI run of 11c4cdb): burst_latency 1.398 ns at slow_cold; the 10% margin (1.35 ns) missed after three rounds of attempts (pending latency-margin).
    * - R19
      - The sign-off took about 455 CPU-minutes and 73 minutes on 8 cores, against about 100.
      - high
      - Cheaper benches and the counter's shared drivers (doc/failures.md, CI time, third to fifth rounds); the whole-circuit rows in their own configuration on three eighths of the cores, no more runs than cores.
      - CPU-minutes and wall time printed by ``.ci/run``; the bench table in
        ``doc/failures.md``.
-     - Open (pending ci-time): the CI run of b6169ae took 220.6 CPU-minutes and 36 min 6 s on 8 cores, against 220 (with the model and logic benches) and 30 minutes; 235.7 and 36 min 55 s at 66dc40e, about 455 and 73 minutes at the review.
+     - Open (pending ci-time): the CI run of 11c4cdb took 193.0 CPU-minutes and 30 min 6 s on 8 cores, against 220 (with the model and logic benches) and 30 minutes; 220.6 and 36 min 6 s at b6169ae, about 455 and 73 minutes at the review.
    * - R20
      - The README no longer opened with its results.
      - low
@@ -177,4 +177,4 @@ margin or a failure can hide, low where only the record is wrong.
      - high
      - idle = !run cuts the start pull-down off.
      - Row crossing_phase1_duty, 10 ps step.
-     - Met (signoff sim, extracted, 10 ps step): 32.91%.
+     - Met (CI run of 11c4cdb, 10 ps step): 32.91%.

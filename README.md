@@ -50,7 +50,7 @@ review table (`doc/design_review.rst`), the design failures met and the sign-off
 
 Figures with the core (bias, DAC, ring) **extracted** from its layout (Magic, wiring
 capacitance) and the other cells from their schematics (xschem netlists with estimated wire
-loads), all from one run: `.ci/run` on a clean clone of commit b6169ae with an empty HOME,
+loads), all from one run: `.ci/run` on a clean clone of commit 11c4cdb with an empty HOME,
 unless a cell says otherwise. CI's `signoff run` writes the full tables in
 `build/signoff/NAME/spec/table.md`. Each cell is the least to the greatest value printed at that
 corner.
@@ -58,41 +58,42 @@ corner.
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | burst_typical, burst_edges: rising edges a phase a strobe | 32 | 32 | 32 | 32 | met |
-| burst_full_width | 0.9 to 1.1 | 0.986 to 1.051 | 0.992 to 1.050 | 0.975 to 1.008 | met |
-| burst_after_stop | at most 0.1 | 1.9e-6 | 3.3e-6 | 9.7e-6 | met |
-| burst_latency (ns) | at most 1.5 | 0.720 to 0.721 | 1.398 | 0.448 | met; the 10% margin (1.35 ns) missed at slow_cold (pending latency-margin) |
-| latency parts (ns): start_n, en, a, ph1; strobe fall 10 to 90% | printed | 0.127, 0.171, 0.514, 0.721; 1.67 | 0.382, 0.455, 1.016, 1.398; 2.27 | 0.046, 0.075, 0.320, 0.448; 1.38 | printed only |
-| phase1_duty (%) | 20 to 34 | 28.8 to 30.2 | 30.5 to 32.1 | 27.6 to 28.0 | met |
-| phase_gap (ps) | at least 50 | 1073 to 1077 | 837 to 843 | 1242 to 1244 | met |
-| supply_current (uA, typical only) | at most 150 | 71.3 | | | met |
-| trim_window (%) | at most 2 | 0.70 | 0.52 | 0.21 | met |
-| trim_margin_low (%) | at least 5 | 22.4 | 31.3 | 15.1 | met |
-| trim_margin_high (%) | at least 5 | 34.7 | 14.6 | 56.3 | met |
-| drift (%), worst of 6 points | at most 20 | 11.13 | 13.74 | 6.37 | met |
-| trim_step | 0.4 to 2 | 0.90 to 1.11 | 0.89 to 1.12 | 0.94 to 1.05 | met |
-| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.81 to 1.24 | 0.76 to 1.32 | 0.84 to 1.18 | met |
-| bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.24 / 0 | 1.32 / 0 | 1.13 / 0 | met |
+| burst_full_width | 0.9 to 1.1 | 0.984 to 1.040 | 0.991 to 1.044 | 0.971 to 1.001 | met |
+| burst_after_stop | at most 0.1 | 1.7e-6 | 3.3e-6 | 9.7e-6 | met |
+| burst_latency (ns) | at most 1.5 | 0.719 | 1.398 | 0.448 | met; the 10% margin (1.35 ns) missed at slow_cold (pending latency-margin) |
+| latency parts (ns): start_n, en, a, ph1; strobe fall 10 to 90% | printed | 0.127, 0.171, 0.512, 0.719; 1.67 | 0.382, 0.455, 1.014, 1.398; 2.27 | 0.046, 0.075, 0.319, 0.448; 1.38 | printed only |
+| phase1_duty (%) | 20 to 34 | 29.2 to 30.4 | 30.8 to 31.9 | 27.9 to 28.1 | met |
+| phase_gap (ps) | at least 50 | 1057 | 906 | 1225 to 1228 | met |
+| supply_current (uA, typical only) | at most 150 | 71.5 | | | met |
+| trim_window (%) | at most 2 | 0.56 | 0.43 | 0.01 | met |
+| trim_margin_low (%) | at least 5 | 22.3 | 31.3 | 14.9 | met |
+| trim_margin_high (%) | at least 5 | 35.0 | 14.7 | 56.6 | met |
+| drift (%), worst of 6 points | at most 20 | 11.18 | 13.80 | 6.37 | met |
+| trim_step | 0.4 to 2 | 0.89 to 1.12 | 0.89 to 1.12 | 0.93 to 1.05 | met |
+| trim_step_mismatch, 20 samples | 0.4 to 2 | 0.77 to 1.25 | 0.69 to 1.31 | 0.82 to 1.19 | met |
+| bias_startup (us), ramps 0.1 / 100 us | at most 5 | 1.23 / 0 | 1.32 / 0 | 1.13 / 0 | met |
 | bias_started (uA) | at least 1 | 3.44 | 2.75 | 4.30 | met |
-| bias_final_match (%) (project row) | at most 2 | 1.0e-6 | 3.3e-6 | 6.3e-7 | met |
+| bias_final_match (%) (project row) | at most 2 | 1.3e-6 | 2.8e-6 | 8.4e-7 | met |
 | burst_close_edges (project row) | 32 | 32 | 32 | 32 | met |
-| burst_close_latency (ns) (project row) | at most 1.5 | 0.719 to 0.721 | 1.396 to 1.398 | 0.448 | met (the strobe in the drain, late as designed: 1.01 / 1.40 / 1.11 ns, printed) |
-| burst_close_full_width (project row) | 0.9 to 1.1 | 0.986 to 1.051 | 0.991 to 1.050 | 0.975 to 1.008 | met |
+| burst_close_latency (ns) (project row) | at most 1.5 | 0.717 to 0.719 | 1.395 to 1.398 | 0.447 to 0.448 | met (the strobe in the drain, late as designed: 1.03 / 1.40 / 1.08 ns, printed) |
+| burst_close_full_width (project row) | 0.9 to 1.1 | 0.984 to 1.041 | 0.987 to 1.045 | 0.972 to 1.000 | met |
 | test_exit_whole_bursts (project row), six exits around the hold cycle from one shared state (the +0.5 exit joins the +0.3 one once their states match) | 0 | 0 (32 pulses a phase at -0.5, -0.3, -0.1, +0.1 periods, 64 at +0.3, +0.5) | 0 (the same) | 0 (the same) | met |
-| test_exit_full_width (project row) | 0.9 to 1.1 | 0.994 to 1.007 | 0.993 to 1.004 | 0.988 to 1.004 | met |
-| test_exit_after_stop (project row) | at most 0.1 | 2.9e-6 | 3.3e-6 | 9.6e-6 | met |
-| rest_timer_margin (project row): timer over the longest a-and-b overlap at code 0 | at least 1.5 | 3.25 | 4.88 | 1.98 | met |
-| crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.63 / 16.2 / 38.1; ff, res wcs: 0.83 / 33.6 / 24.4 | | | met (SIGNOFF PASS) |
-| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs 2.81; ff, res wcs 3.48; ff, 1.32 V, -40 C 3.36; the same with wcs passives 4.01 | | | met |
-| core.toml: core_trim_window (%), DRC, LVS, core_antenna | 2; 0 errors; match; 0 | 0.70 | 0.51 | 0.21 | met; DRC 0, LVS match, antenna 0, layout fault caught (SIGNOFF PASS) |
+| test_exit_full_width (project row) | 0.9 to 1.1 | 0.991 to 1.005 | 0.990 to 1.003 | 0.991 to 1.006 | met |
+| test_exit_after_stop (project row) | at most 0.1 | 2.9e-6 | 3.4e-6 | 9.6e-6 | met |
+| rest_timer_margin (project row): timer over the longest a-and-b overlap at code 0 | at least 1.5 | 3.28 | 4.90 | 1.99 | met |
+| crossings.toml: trim window / margins low, high (%) | 2 / 5 / 5 | ss, res bcs: 0.54 / 16.2 / 38.1; ff, res wcs: 0.64 / 33.5 / 24.7 | | | met (SIGNOFF PASS) |
+| crossings.toml: rest_timer_margin | at least 1.5 | ss, res bcs 2.83; ff, res wcs 3.50; ff, 1.32 V, -40 C 3.37; the same with wcs passives 4.02; ss, wcs passives, 1.08 V, 85 C 3.72 | | | met |
+| crossings.toml: crossing_phase1_duty (%), ss, wcs passives, 1.08 V, 85 C, code 20, burst from its settled state at a 10 ps step | 20 to 34 | 31.9 to 32.9 (the first pulse 32.9) | | | met |
+| core.toml: core_trim_window (%), DRC, LVS, core_antenna | 2; 0 errors; match; 0 | 0.56 | 0.42 | 0.01 | met; DRC 0, LVS match, antenna 0, layout fault caught (SIGNOFF PASS) |
 | make mismatch (outside CI, b11fe17): burst at slow_cold, 8 samples | the burst rows | latency 1.376 to 1.413 ns, duty up to 33.8%, widths 0.989 to 1.061 | | | met (SIGNOFF PASS; doc/crossings.md) |
 | low_supply_burst (stretch, 0.9 V, typical process and 27 C) | 32 | 32 (latency 1.67 ns, printed only) | | | met (stretch) |
 | period_jitter (stretch, ps) | at most 10 | 14.6 (estimate from .noise: bias and stages) | | | missed (stretch) |
-| model_frequency (%): model against the extracted core at codes 8, 16 and the trim code | at most 3 | 0.27 | 0.20 | 1.04 | met |
+| model_frequency (%): model against the extracted core at codes 8, 16 and the trim code | at most 3 | 0.29 | 0.19 | 1.06 | met |
 | model_burst: edges a phase a strobe in the model | 32 | 32 | 32 | 32 | met |
 | tester_bench, tester_checks: failed checks, checks (Icarus, around the model) | 0; at least 10 | 0; 15 | | | met |
 | reset_unknowns: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | flow_drc, flow_antenna, flow_setup, flow_hold: stock OpenROAD flow, slow and fast, 5% derate | 0; 0; at least 0 ns; at least 0 ns | 0; 0; 5.474 ns; 0.075 ns | | | met |
-| CI: CPU-minutes, wall time on 8 cores, longest ngspice run (budget, not a row) | 220; 30 min; 15 min | 220.6 CPU-minutes, 36 min 6 s, 12.6 CPU-minutes | | | CPU and wall time missed (pending ci-time); doc/failures.md |
+| CI: CPU-minutes, wall time on 8 cores, longest ngspice run (budget, not a row) | 220; 30 min; 15 min | 193.0 CPU-minutes, 30 min 6 s, 10.6 CPU-minutes | | | wall time 6 s over (pending ci-time); doc/failures.md |
 
 The main job's plot, `doc/burst_typical.png` (typical, core extracted, the burst bench of the CI
 run above, drawn by `benches/plot_burst.py`): the first burst, and its first cycles.
@@ -123,7 +124,7 @@ antenna deck (`layout/antenna.py`, KLayout on one thread), whose violations are 
 
 ![hbc_core layout](doc/hbc_core_layout.png)
 
-The drawn core is larger than it needs to be (about 144,000 um2 of bounding box, mostly
+The drawn core is larger than it needs to be (about 145,500 um2 of bounding box, mostly
 empty: 100 um resistor strips and 20 um long units in rows); a folded floorplan is open.
 
 ## The two commands
@@ -137,7 +138,8 @@ verdict: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure i
 ```
 make burst    # sets up (pip packages, xschem netlists) and runs the main job: one trimmed
               # burst at the typical corner and 1.2 V, its figures, and build/burst_typical.png
-              # (5 min 37 s and 6 min 4 s in two runs at b6169ae alone on the machine)
+              # (4 min 41 s and 3 min 54 s in two runs at 39a5bbc alone on the machine;
+              # 5 min 37 s and 6 min 4 s at b6169ae in an earlier session)
 make test     # the project's tests (measurement code, trim search, model fit, logic benches,
               # flow report reading, antenna report reading, the symbol's netlist)
 ```
@@ -147,7 +149,8 @@ CI (`.ci/run`) installs what it uses, builds the netlists and the core's layout,
 `whole_circuit.toml` (the project's close-strobe and tester-exit rows, whose long runs start
 first), `hawburstclock.toml` (which includes the locked `hawburstclock.limits.toml`),
 `core.toml` (the drawn core alone) and `crossings.toml` (the trim and the rest timer at the
-process crossings). It prints `signoff/pending`, the CPU-minutes of the whole run and of each
+process crossings, and the burst's phase-1 duty at ss with wcs passives, 1.08 V and 85 C, run
+from its settled state at a 10 ps step by `benches/burst_fine.sp`). It prints `signoff/pending`, the CPU-minutes of the whole run and of each
 configuration, the longest ngspice run's CPU time (sampled every 10 s), and its wall time.
 
 Outside CI: `make crossings` runs the trim, startup, test_exit and burst benches at six
@@ -164,9 +167,9 @@ logic` runs the tester logic's benches and its flow alone.
 
 - Rows: `signoff run` on the four configurations, from the figures that the benches print
   (schematic leaf cells with estimated wire loads, the core extracted). The measurement code
-  (`benches/burst_measure.py`, the trim search, the model fit, test_exit's state and stitched
-  records, the logic bench's and the flow's report reading) has its own tests in `tests/`
-  (`make test`).
+  (`benches/burst_measure.py`, the trim search, the model fit, the saved state and restart of
+  `benches/whole_circuit.py`, test_exit's stitched records, the logic bench's and the flow's
+  report reading) has its own tests in `tests/` (`make test`).
 - Model and logic: the model bench fits the model to the extracted core at each corner and runs
   it in Icarus (rows model_frequency, model_burst); the tester logic's self-checking bench runs
   around the model in Icarus, its reset test in Icarus on the RTL and on a Yosys netlist, and
@@ -175,7 +178,7 @@ logic` runs the tester logic's benches and its flow alone.
 - Layout: `signoff run signoff/core.toml` runs the kit's KLayout DRC deck on hbc_core (zero
   errors) and Magic extraction with netgen LVS against the joined schematic (match). The kit's
   latch-up tie rule and wide-line spacing rules are in that deck, and its log shows them run:
-  in the CI run of b6169ae (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
+  in the CI run of 11c4cdb (clean clone), build/signoff/core/drc/front.log line 414 ("Executing
   rule LU.b") and back.log lines 354 to 379 (M1.e, M2.e, M3.e, M4.e, M5.e) and 415 to 428
   (TM1.a, TM1.b, TM2.a, TM2.b, TM2.bR). The project keeps no second DRC script. signoff checks
   no antennas: the kit's antenna deck runs on hbc_core as the core configuration's antenna

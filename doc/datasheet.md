@@ -113,7 +113,7 @@ low. The logic goes through the kit's stock OpenROAD flow on sg13g2_stdcell at a
 
 ## Characteristics
 
-Every figure below is from one run, `.ci/run` on a clean clone of commit b6169ae with an empty
+Every figure below is from one run, `.ci/run` on a clean clone of commit 11c4cdb with an empty
 HOME, and each row names its source: "whole circuit" is the IP on transistors with the core
 (bias, DAC and ring) extracted from its layout and the other cells from their schematics with
 estimated wire loads, "core" the extracted core loaded by the phase block, "model" the
@@ -125,23 +125,23 @@ passives), and the trim rows run at 1.2 V and 27 C with each corner's process an
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | Rising edges a phase a strobe (burst_edges) | exactly 32 | 32 | 32 | 32 | whole circuit |
-| First and last pulse over the median width (burst_full_width) | 0.9 to 1.1 | 0.986 to 1.051 | 0.992 to 1.050 | 0.975 to 1.008 | whole circuit |
-| Highest excursion after the stop, of the supply (burst_after_stop) | at most 0.1 | 1.9e-6 | 3.3e-6 | 9.7e-6 | whole circuit |
-| Strobe fall to the first ph1 rise (burst_latency) | at most 1.5 ns | 0.720 to 0.721 ns | 1.398 ns | 0.448 ns | whole circuit |
-| ph1 duty (phase1_duty) | 20 to 34% | 28.8 to 30.2% | 30.5 to 32.1% | 27.6 to 28.0% | whole circuit |
-| Gap between the phases' half-supply crossings (phase_gap) | at least 50 ps | 1073 to 1077 ps | 837 to 843 ps | 1242 to 1244 ps | whole circuit |
-| Supply current at a 1 MHz strobe rate (supply_current) | at most 150 uA | 71.3 uA | | | whole circuit |
-| Strobes 260 ns apart, one inside a burst, one in the drain: edges, latency, widths | 32; 1.5 ns; 0.9 to 1.1 | 32; 0.719 to 0.721 ns; 0.986 to 1.051 | 32; 1.396 to 1.398 ns; 0.991 to 1.050 | 32; 0.448 ns; 0.975 to 1.008 | whole circuit |
-| Leaving tester mode at six points around the hold cycle: pulses modulo 32, widths | 0; 0.9 to 1.1 | 0; 0.994 to 1.007 | 0; 0.993 to 1.004 | 0; 0.988 to 1.004 | whole circuit |
-| Trim error at the best code (trim_window) | at most 2% | 0.70% (code 11) | 0.52% (code 20) | 0.21% (code 6) | core |
-| Code 0 below and code 31 above 160 MHz (trim_margin_low, trim_margin_high) | at least 5% each | 22.4%, 34.7% | 31.3%, 14.6% | 15.1%, 56.3% | core |
-| Deviation from 1.2 V and 27 C over 1.08 to 1.32 V and -40 to 85 C (drift) | at most 20% | 11.13% | 13.74% | 6.37% | core |
-| Code step over the nominal step (trim_step) | 0.4 to 2 | 0.90 to 1.11 | 0.89 to 1.12 | 0.94 to 1.05 | core |
-| The same over 20 mismatch samples (trim_step_mismatch) | 0.4 to 2 | 0.81 to 1.24 | 0.76 to 1.32 | 0.84 to 1.18 | core |
-| Bias settling after a 0.1 us supply ramp (bias_startup) | at most 5 us | 1.24 us | 1.32 us | 1.13 us | core |
+| First and last pulse over the median width (burst_full_width) | 0.9 to 1.1 | 0.984 to 1.040 | 0.991 to 1.044 | 0.971 to 1.001 | whole circuit |
+| Highest excursion after the stop, of the supply (burst_after_stop) | at most 0.1 | 1.7e-6 | 3.3e-6 | 9.7e-6 | whole circuit |
+| Strobe fall to the first ph1 rise (burst_latency) | at most 1.5 ns | 0.719 ns | 1.398 ns | 0.448 ns | whole circuit |
+| ph1 duty (phase1_duty) | 20 to 34% | 29.2 to 30.4% | 30.8 to 31.9% | 27.9 to 28.1% | whole circuit |
+| Gap between the phases' half-supply crossings (phase_gap) | at least 50 ps | 1057 ps | 906 ps | 1225 to 1228 ps | whole circuit |
+| Supply current at a 1 MHz strobe rate (supply_current) | at most 150 uA | 71.5 uA | | | whole circuit |
+| Strobes 260 ns apart, one inside a burst, one in the drain: edges, latency, widths | 32; 1.5 ns; 0.9 to 1.1 | 32; 0.717 to 0.719 ns; 0.984 to 1.041 | 32; 1.395 to 1.398 ns; 0.987 to 1.045 | 32; 0.447 to 0.448 ns; 0.972 to 1.000 | whole circuit |
+| Leaving tester mode at six points around the hold cycle: pulses modulo 32, widths | 0; 0.9 to 1.1 | 0; 0.991 to 1.005 | 0; 0.990 to 1.003 | 0; 0.991 to 1.006 | whole circuit |
+| Trim error at the best code (trim_window) | at most 2% | 0.56% (code 11) | 0.43% (code 20) | 0.01% (code 6) | core |
+| Code 0 below and code 31 above 160 MHz (trim_margin_low, trim_margin_high) | at least 5% each | 22.3%, 35.0% | 31.3%, 14.7% | 14.9%, 56.6% | core |
+| Deviation from 1.2 V and 27 C over 1.08 to 1.32 V and -40 to 85 C (drift) | at most 20% | 11.18% | 13.80% | 6.37% | core |
+| Code step over the nominal step (trim_step) | 0.4 to 2 | 0.89 to 1.12 | 0.89 to 1.12 | 0.93 to 1.05 | core |
+| The same over 20 mismatch samples (trim_step_mismatch) | 0.4 to 2 | 0.77 to 1.25 | 0.69 to 1.31 | 0.82 to 1.19 | core |
+| Bias settling after a 0.1 us supply ramp (bias_startup) | at most 5 us | 1.23 us | 1.32 us | 1.13 us | core |
 | Started bias current (bias_started) | at least 1 uA | 3.44 uA | 2.75 uA | 4.30 uA | core |
-| Rest timer over the longest a-and-b overlap (rest_timer_margin) | at least 1.5 | 3.25 | 4.88 | 1.98 | core, control block |
-| Model frequency against the core at codes 8, 16 and the trim code (model_frequency) | at most 3% | 0.27% | 0.20% | 1.04% | model |
+| Rest timer over the longest a-and-b overlap (rest_timer_margin) | at least 1.5 | 3.28 | 4.90 | 1.99 | core, control block |
+| Model frequency against the core at codes 8, 16 and the trim code (model_frequency) | at most 3% | 0.29% | 0.19% | 1.06% | model |
 | Edges a phase a strobe in the model (model_burst) | exactly 32 | 32 | 32 | 32 | model |
 | Tester bench: failed checks, checks (tester_bench, tester_checks) | 0; at least 10 | 0; 15 | | | logic |
 | Unknown outputs after reset (reset_unknowns) | 0 | 0 | | | logic |
@@ -150,10 +150,12 @@ passives), and the trim rows run at 1.2 V and 27 C with each corner's process an
 | Period jitter, estimate from .noise (period_jitter, stretch) | at most 10 ps | 14.6 ps (missed) | | | core |
 
 The drawn core alone (signoff/core.toml) has no DRC error in the kit's KLayout deck, matches its
-schematic in LVS, has no antenna violation in the kit's antenna deck, and trims within 0.70 /
-0.51 / 0.21% at the three corners. At the process crossings (signoff/crossings.toml) the trim
-is within 0.63% (ss with bcs passives) and 0.83% (ff with wcs passives) with margins of 16.2%
-or more, and the rest timer's margin is 2.80 or more, down to ff at 1.32 V and -40 C.
+schematic in LVS, has no antenna violation in the kit's antenna deck, and trims within 0.56 /
+0.42 / 0.01% at the three corners. At the process crossings (signoff/crossings.toml) the trim
+is within 0.54% (ss with bcs passives) and 0.64% (ff with wcs passives) with margins of 16.2%
+or more, the rest timer's margin is 2.83 or more, down to ff at 1.32 V and -40 C, and the
+phase-1 duty at ss with wcs passives, 1.08 V and 85 C, the burst at a 10 ps step from its
+settled state, is 31.9 to 32.9% (the first pulse the widest).
 
 ![frequency against code](freq_code.png)
 
@@ -173,7 +175,7 @@ the parameters, the fit and the records. IVDD in the fit is the supply's share o
 as `VDD * dI/dVDD`, which also holds the devices' own supply dependence, so it is larger than
 the share that the DAC draws from the supply alone.
 
-The fitted parameters of the CI run of b6169ae (model bench, each corner at its own supply and
+The fitted parameters of the CI run of 11c4cdb (model bench, each corner at its own supply and
 temperature; LATENCY_NS is the burst bench's latency, set in the bench, not fitted):
 
 | Parameter | typical | slow_cold | fast_hot |
@@ -181,7 +183,7 @@ temperature; LATENCY_NS is the burst bench's latency, set in the bench, not fitt
 | IBASE_UA (uA) | 1.763 | 0.517 | 3.200 |
 | ILSB_UA (uA) | 0.2220 | 0.1742 | 0.2806 |
 | IVDD_UA (uA) | 5.834 | 5.348 | 6.483 |
-| QSTAGE_FC (fC) | 3.907 | 3.771 | 5.130 |
+| QSTAGE_FC (fC) | 3.878 | 3.755 | 5.099 |
 | TFIXED_NS (ns) | 0.062 | 0.118 | -0.002 |
 | LATENCY_NS (ns) | 0.72 | 1.40 | 0.45 |
 | Trim code | 11 | 20 | 6 |

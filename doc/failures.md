@@ -656,6 +656,17 @@ estimated wire loads; no layout exists yet.
   - ngspice writes a vector's value into a tran line with six digits, so the +0.5 exit's run
     ended 0.1 ps before the check time and the state's time check failed. Fix: the run is given
     1 ns more and stopped at the check time by a ramp source's step.
+- **CPU with the fine-step burst (issue 20, open: ci-time).** The clean-clone `.ci/run` of
+  11c4cdb took 193.0 CPU-minutes and 30 min 6 s on 8 cores, EXIT 0, every configuration SIGNOFF
+  PASS: hawburstclock 118.2 CPU-minutes in 29.6 minutes, whole_circuit 61.0 in 21.3, core 2.6,
+  crossings 10.9 in 8.5 (two workers, once whole_circuit ends); the longest ngspice run 10.6
+  CPU-minutes. The new bench, burst_fine, is one run of 6.5 CPU-minutes: the core's trim 22 s,
+  the power-up to the state 32 s and the burst at a 10 ps step 338 s (643 s at 5 ps, run once
+  outside CI). The same benches took less CPU a run than in the run of b6169ae (burst 7.2 to 7.6
+  CPU-minutes against 7.7 to 9.1, burst_close 10.1 to 11.2 against 12.0 to 13.1, test_exit 9.4
+  to 9.9 against 11.0 to 12.1), and make burst took 4 min 41 s and 3 min 54 s alone on the
+  machine (5 min 37 s and 6 min 4 s at b6169ae), so this session's machine ran faster; the
+  circuit gained one MOS device in the ring and an inverter in hbc_ctrl.
 - **CPU by bench (fifth round, open: ci-time).** The clean-clone `.ci/run` of b6169ae (1 to 4,
   with no more runs than cores: hawburstclock 5 workers, whole_circuit 3, then core and
   crossings on whole_circuit's cores) took 220.6 CPU-minutes and 36 min 6 s on 8 cores, EXIT 0,

@@ -92,16 +92,17 @@ cut by init. The fitted parameters and the trim code are printed beside them and
 
 | corner | trim code | error_pct | edges | IBASE_UA | ILSB_UA | IVDD_UA | QSTAGE_FC | TFIXED_NS | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 11 | 0.27 | 32 | 1.763 | 0.2220 | 5.834 | 3.907 | 0.0616 | 42 s |
-| slow_cold | 20 | 0.20 | 32 | 0.517 | 0.1742 | 5.348 | 3.771 | 0.1179 | 39 s |
-| fast_hot | 6 | 1.04 | 32 | 3.200 | 0.2806 | 6.483 | 5.130 | -0.0021 | 36 s |
+| typical | 11 | 0.29 | 32 | 1.763 | 0.2220 | 5.834 | 3.878 | 0.0618 | 35 s |
+| slow_cold | 20 | 0.19 | 32 | 0.517 | 0.1742 | 5.348 | 3.755 | 0.1181 | 36 s |
+| fast_hot | 6 | 1.06 | 32 | 3.200 | 0.2806 | 6.483 | 5.099 | -0.0022 | 37 s |
 
-The table is from the CI run of b6169ae (core extracted, hbc_phase schematic); CPU is the sum
-of the ngspice decks that the bench printed there, of which the trim search (codes 0 and 31 over
-one period since the fifth round of CI time) took 24 to 26 s and the model points 12 to 19 s.
-The fitted figures are those of the CI run of 66dc40e to the last digit. The core's
-frequency is taken from the ring's first period, which read 0.4 to 0.6% above the trim bench's
-later window at codes 0 and 31 at fast_hot, so the model's frequencies carry that offset.
+The table is from the CI run of 11c4cdb (core extracted, hbc_phase schematic); CPU is the sum of
+the ngspice decks that the bench printed there, of which the trim search took 23 to 25 s and the
+model points 12 s. Against the CI run of b6169ae, QSTAGE_FC fell by 0.4 to 0.7% with ring stage
+0's start pull-down pair (issue 20), TFIXED_NS moved by 0.0002 ns at most, and the other
+parameters are the same to the last digit. The core's frequency is taken from the ring's first
+period, which read 0.4 to 0.6% above the trim bench's later window at codes 0 and 31 at
+fast_hot, so the model's frequencies carry that offset.
 
 The fault `dac_top_bits_swapped` (`tests/faults/dac_top_bits_swapped.patch`) exchanges the DAC's
 bits 3 and 4 in the schematic and the layout script alike. LVS still matches, codes 0 and 31
@@ -123,16 +124,17 @@ the model with those parameters and writes, in `build/model-records/`:
 Each file's first line names the model, the runs its parameters came from and the commit.
 
 The drift terms are fitted on the four points that share the corner's supply or temperature, so
-the five other points of each grid check the form. In `make model-records` at 66dc40e (core
-extracted), whose figures are below, the model met the core within 2% on those four points at
+the five other points of each grid check the form. In `make model-records` at 39a5bbc (the
+circuit of 11c4cdb; the tree held document edits only; core extracted), whose figures are below, the model met the core within 2% on those four points at
 every corner, but not at the grid's far corners, where the
 core's supply sensitivity depends on temperature and the model's separate supply and
 temperature terms cannot follow it.
 
 | corner | CURRENT_TC_PPM | CHARGE_VDD_EXP | CHARGE_TC_PPM | worst error on the fit points | worst error elsewhere on the grid |
 |---|---|---|---|---|---|
-| typical | 209 | -0.045 | -219 | 1.60% (1.32 V, 27 C) | 3.78% (1.08 V, -40 C) |
-| slow_cold | 349 | -0.879 | -471 | 0.60% (1.2 V, -40 C) | 6.11% (1.32 V, 85 C) |
-| fast_hot | 195 | 0.636 | 178 | 1.93% (1.2 V, 85 C) | 8.13% (1.08 V, -40 C) |
+| typical | 209 | -0.052 | -219 | 1.61% (1.32 V, 27 C) | 3.80% (1.08 V, -40 C) |
+| slow_cold | 349 | -0.892 | -476 | 0.63% (1.2 V, -40 C) | 6.05% (1.32 V, 85 C) |
+| fast_hot | 195 | 0.637 | 185 | 1.95% (1.2 V, 85 C) | 8.15% (1.08 V, -40 C) |
 
-The run took 245 CPU-seconds (three bench runs, each with 8 more transients, and 30 model runs).
+The run at 66dc40e took 245 CPU-seconds (three bench runs, each with 8 more transients, and 30 model
+runs); the one at 39a5bbc was not timed.
