@@ -666,7 +666,15 @@ estimated wire loads; no layout exists yet.
   CPU-minutes against 7.7 to 9.1, burst_close 10.1 to 11.2 against 12.0 to 13.1, test_exit 9.4
   to 9.9 against 11.0 to 12.1), and make burst took 4 min 41 s and 3 min 54 s alone on the
   machine (5 min 37 s and 6 min 4 s at b6169ae), so this session's machine ran faster; the
-  circuit gained one MOS device in the ring and an inverter in hbc_ctrl.
+  circuit gained one MOS device in the ring and an inverter in hbc_ctrl. Command benches from
+  their own logs (each deck's CPU as printed):
+
+  | bench | runs in CI | CPU-min a run | CPU-min in all | b6169ae, in all |
+  |---|---|---|---|---|
+  | burst_fine (new, crossings) | 1 | 6.5 | 6.5 | |
+  | burst (three corners, 0.9 V) | 4 | 7.1 (6.1 to 7.6) | 28.3 | 34.9 |
+  | burst_close | 3 | 10.7 (10.1 to 11.2) | 32.0 | 37.5 |
+  | test_exit | 3 | 9.6 (9.4 to 9.9) | 28.9 | 35.2 |
 - **CPU by bench (fifth round, open: ci-time).** The clean-clone `.ci/run` of b6169ae (1 to 4,
   with no more runs than cores: hawburstclock 5 workers, whole_circuit 3, then core and
   crossings on whole_circuit's cores) took 220.6 CPU-minutes and 36 min 6 s on 8 cores, EXIT 0,
