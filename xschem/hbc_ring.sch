@@ -45,7 +45,7 @@ C {lab_pin.sym} -20 -90 0 0 {name=l0p lab=en}
 C {lab_pin.sym} 20 -90 0 0 {name=l0q lab=VSS}
 C {lab_pin.sym} 20 -60 0 0 {name=l0r lab=sn0}
 T {NAND stack MNB0, MNA0 1u (was 0.3u): the burst's first N0 fall runs through both and the start pull-down, unstarved; at 0.3u that stack set most of en to a (latency 1.49 ns at slow_cold, extracted; 1.29 ns at 1u). In the running ring the starve device MNS0 still sets the current.} -300 60 0 0 0.2 0.2 {}
-T {start pull-down MNF0 under MNG0 (idle = !run): on from the strobe until the counter leaves its hold state, one gate after q0, so that only the burst's first N0 fall runs unstarved. start alone clears a latch later, after stage 0's second fall has begun at ss, 1.08 V, 85 C, which then ran unstarved too and shortened the first period. MNG0 on sn0, so that off it adds only its drain there; 2u each: the former 1u device's resistance} -300 30 0 0 0.2 0.2 {}
+T {start pull-down MNF0 under MNG0 (idle = !run): on from the strobe until the counter leaves its hold state, one gate after q0, so that only the burst's first N0 fall runs unstarved. start alone clears a latch later, after stage 0's second fall has begun at ss, 1.08 V, 85 C: too late to keep that fall starved. MNG0 on sn0, so that off it adds only its drain there; 2u each: the former 1u device's resistance} -300 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -90 0 0 {name=MNG0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -90 0 0 {name=l0gg lab=idle}
 C {lab_pin.sym} -180 -120 0 0 {name=l0gd lab=sn0}
