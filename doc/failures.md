@@ -223,12 +223,14 @@ estimated wire loads; no layout exists yet.
   the start latch (k, start_n) and start's own 0.5u inverter, 2.7 ns after a's first rise there,
   while stage 0 begins its second fall 2.2 ns after it (N6 rises). That fall ran through the start
   pull-down too: first period 6.47 ns against 6.69 steady, first ph1 duty 34.017% at code 20
-  (benches/burst_fine.sp at a 10 ps step, signoff sim, core extracted). slow_cold had the same
-  late start (0.33 ns after N6 rose) but a steady duty of 30.5%, which left room (32.09% first),
-  and the crossings sweep ran 1.08 V and 85 C with typical passives only. Attempts, on one-strobe burst decks of that
-  run's netlists (the extracted core's netlist edited, the burst bench's own step, which reads
-  the duty about 0.3 points high: 34.315% before) at that corner, with the latency at slow_cold
-  (1.398 ns before):
+  (benches/burst_fine.sp at a 10 ps step, signoff sim on the circuit of 2d1c392, core extracted).
+  The burst bench's own step (up to 1 ns at reltol 3e-4) read it 34.315%, so the row's bench
+  restarts the burst from its settled state with a held step: 34.032, 34.017 and 34.024% at 20, 10
+  and 5 ps, 0.007 points from 10 to 5 ps. slow_cold had the same late start (0.33 ns after N6
+  rose) but a steady duty of 30.5%, which left room (32.09% first), and the crossings sweep ran
+  1.08 V and 85 C with typical passives only. Attempts, on one-strobe burst decks of that run's
+  netlists (the extracted core's netlist edited, at the burst bench's own step: 34.315% before) at
+  that corner, with the latency at slow_cold (1.398 ns before):
   1. start = NOR(start_n, run) in the trigger: first duty 32.70%, start off 0.75 ns before N6
      rises, but latency +11 ps, as start now rises through two PMOS in series; with 6u over 20u
      or 30u and run's driver 2u or 3u, +6 to +7 ps. Not taken (over a tenth of latency-margin's
@@ -245,14 +247,14 @@ estimated wire loads; no layout exists yet.
      0.4% shorter. Taken, and drawn: the pair in two columns of stage 0's slot joined by a Metal1
      link, idle on a spine of its own with the kit's antenna diode (DRC 0, LVS match, antenna 0,
      `signoff run signoff/core.toml`).
-  Result (signoff sim, core extracted): first ph1 duty 32.914% at ss with wcs passives, 1.08 V
-  and 85 C (10 ps step; first period 6.73 ns against 6.69), idle falling 1.01 ns before N6 rises
-  there (1.15, 1.53 and 1.93 ns at slow_cold, typical and fast_hot); burst_latency 1.398 /
-  0.719 / 0.448 ns at slow_cold / typical / fast_hot (1.398 / 0.721 / 0.448 before);
-  phase1_duty up to 31.91 / 30.37 / 28.11% (32.09 / 30.15 / 27.97); the 0.9 V burst's latency
-  1.674 ns (1.674). The first pulse is still about 4% wider than the steady ones, so at ss,
-  1.08 V and 85 C with typical passives (code 14) it reads 33.04% on the burst bench's step,
-  now the highest of the crossings (doc/crossings.md).
+  Result (signoff sim on the circuit of 11c4cdb, core extracted): first ph1 duty 32.914% at ss
+  with wcs passives, 1.08 V and 85 C (10 ps step; first period 6.73 ns against 6.69), idle
+  falling 1.01 ns before N6 rises there (1.15, 1.53 and 1.93 ns at slow_cold, typical and
+  fast_hot); burst_latency 1.398 / 0.719 / 0.448 ns at slow_cold / typical / fast_hot (1.398 /
+  0.721 / 0.448 before); phase1_duty up to 31.91 / 30.37 / 28.11% (32.09 / 30.15 / 27.97); the
+  0.9 V burst's latency 1.674 ns (1.674). The first pulse is still about 4% wider than the
+  steady ones, so at ss, 1.08 V and 85 C with typical passives (code 14) it reads 33.04% on the
+  burst bench's step, now the highest of the crossings (doc/crossings.md).
 
 ## Whole-circuit benches
 
